@@ -1,0 +1,33 @@
+* whilog noise: input-referred noise density at 455 kHz from .noise, 1 kOhm sources noisy
+.include ../netlist/whilog.spice
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+
+* A driven differentially by VIN through 1 kOhm a side; B at rest behind its own 1 kOhm
+VIN sap 0 dc 0 ac 1
+VINN san 0 dc 0
+RAP sap inap 1k
+RAN san inan 1k
+RBP inbp 0 1k
+RBN inbn 0 1k
+
+XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
+
+* ADC load on each output
+CLM vmag 0 2p
+RLM vmag vmid 10meg
+CLP vphs 0 2p
+RLP vphs vmid 10meg
+CLN vphsn 0 2p
+RLN vphsn vmid 10meg
+
+.control
+set num_threads=1
+
+* taken at stage 4's output, where four stages of gain make later noise negligible
+noise v(xdut.xa.s4p, xdut.xa.s4n) VIN dec 1 455k 455k 1
+setplot noise1
+print all > noise.txt
+.endc
+.end

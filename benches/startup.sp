@@ -1,0 +1,38 @@
+whilog start-up from zero, supply and bias current ramped together
+.include ../netlist/whilog.spice
+
+* supply and bench bias current
+VDD vdd 0 PWL(0 0 10u {vdd})
+IBIAS 0 ibias PWL(0 0 10u 10u)
+
+* inputs at 1 mV peak differential, A and B in phase
+VAP sap 0 SIN(0 0.5m 455k 0 0 0)
+VAN san 0 SIN(0 0.5m 455k 0 0 180)
+VBP sbp 0 SIN(0 0.5m 455k 0 0 0)
+VBN sbn 0 SIN(0 0.5m 455k 0 0 180)
+RAP sap inap 1k
+RAN san inan 1k
+RBP sbp inbp 1k
+RBN sbn inbn 1k
+
+XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
+
+* ADC loads
+CMAG vmag 0 2p
+RMAG vmag vmid 10meg
+CPHS vphs 0 2p
+RPHS vphs vmid 10meg
+CPHSN vphsn 0 2p
+RPHSN vphsn vmid 10meg
+
+.tran 10n 20u uic
+
+.control
+set num_threads=1
+run
+meas tran idd_avg avg i(vdd) from=19u to=20u
+let idd_ma = -idd_avg*1000
+print idd_ma
+.endc
+
+.end

@@ -1,0 +1,49 @@
+* whilog supply: current from VDD at mid scale, and with the bias current removed
+.include ../netlist/whilog.spice
+
+.param fif=455k
+.param ref=3m
+
+* supply; the bias current comes from its own source so that VDD carries the IP alone
+VDD vdd 0 {vdd}
+VIB vib 0 {vdd}
+IBIAS vib ibias 10u
+
+* both inputs at 3 mV, in phase
+BAP sap 0 V = 0.5*ref*sin(2*pi*fif*time)
+BAN san 0 V = -0.5*ref*sin(2*pi*fif*time)
+BBP sbp 0 V = 0.5*ref*sin(2*pi*fif*time)
+BBN sbn 0 V = -0.5*ref*sin(2*pi*fif*time)
+RAP sap inap 1k
+RAN san inan 1k
+RBP sbp inbp 1k
+RBN sbn inbn 1k
+
+XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
+
+* ADC load on each output
+CLM vmag 0 2p
+RLM vmag vmid 10meg
+CLP vphs 0 2p
+RLP vphs vmid 10meg
+CLN vphsn 0 2p
+RLN vphsn vmid 10meg
+
+.control
+set num_threads=1
+save i(vdd)
+
+* 14 IF cycles, the last 6 averaged
+tran 20n 30.77u 0 40n
+meas tran iavg avg i(vdd) from=17.58u to=30.77u
+let idd_ma = -1000*iavg
+echo "idd_ma = $&idd_ma"
+
+* IBIAS removed: the clamp must hold the bias cell off
+alter IBIAS dc=0
+tran 20n 30.77u 0 40n
+meas tran ioff avg i(vdd) from=17.58u to=30.77u
+let idd_off_ma = -1000*ioff
+echo "idd_off_ma = $&idd_off_ma"
+.endc
+.end

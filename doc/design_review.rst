@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before the first netlist by reading and hand calculation, and the
+findings below were fixed in it. A later reading of the plan added R1 and R2. The last
+column names the bench or row that covers each case. Figures from those benches are in
+the README's table of results, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With pfet_01v8 mirrors the channel sum node sat near 0.34 V at ss_cold while the
+       rectifier tails sat near 0.60 V, so the rectifiers had negative V_DS at every corner.
+     - serious
+     - Every PMOS mirror is pfet_01v8_lvt, stage outputs and VCM sit at VDD - 0.7 V, and an
+       NMOS cascode with one gate bias (VCAS) for both channels holds the rectifier drains.
+     - ``headroom_vds`` row (ss_cold), ``function`` rows
+   * - D2
+     - The rectifier is even, so a tap's DC offset reads as signal; tap 2 behind two
+       DC-coupled stages gave 0.24 to 0.7 dB sigma of channel offset.
+     - serious
+     - Taps 2, 4 and 6 read the far side of the coupling capacitors. Stage 1 pair sigma at
+       most 0.3 mV, later pairs at most 1 mV.
+     - ``channel_offset`` row (20 samples)
+   * - D3
+     - Three subtractor mirrors of 800 um^2 gave 1.14 to 1.35 dB 3-sigma of offset.
+     - serious
+     - One pfet_01v8_lvt cascode mirror (channel A into node X). Channel B's cascode sinks
+       from X directly. Mirror devices sized for sigma(dI/I) of 0.16 %.
+     - ``channel_offset`` row
+   * - D4
+     - A 0.31 dB sigma budget gave 0.93 dB 3-sigma, with no room for the scatter of a
+       20-sample estimate.
+     - serious
+     - Budget sigma at most 0.20 dB and mean at most 0.05 dB.
+     - ``channel_offset`` row, ``offset_nominal`` row (no mismatch, +/-0.05 dB)
+   * - D5
+     - A 10 MOhm ADC load returned to VSS drew 90 nA through R_out + R_f, a -1.1 dB offset.
+     - serious
+     - The ADC load is pseudo-differential (2 pF to VSS, 10 MOhm to VMID) in every bench.
+     - ``offset_nominal`` row
+   * - D6
+     - With the filter after R_out, node X carried the 910 kHz ripple of both sums and left
+       the mirror's compliance at both ends of the range.
+     - serious
+     - C_X of at least 50 pF across R_out puts the first pole at X.
+     - ``headroom_x_min`` and ``headroom_x_max`` rows, ``ratio_range`` row
+   * - D7
+     - At the weak-inversion density of a constant-gm cell a 300 mV clip gives 11.8 to 13 dB
+       of gain, and the slope falls to 135 to 148 mV/decade.
+     - serious
+     - Pairs at gm/ID of about 21 and the constant-gm reference device at the same density,
+       so gm x R_L is a resistor ratio.
+     - ``stage_gain`` and ``stage_clip`` rows at every corner, ``slope`` row
+   * - D8
+     - The 2 MOhm / 10 pF input bias, stage 2 at 30 uA and stage 1's flicker noise at
+       L = 0.5 um summed to about 15.7 nV/rtHz at typical.
+     - serious
+     - Input coupling 20 pF with 4 MOhm, stages 1 and 2 at L of at least 1 um, stage 1 at
+       200 uA, stage 2 at 90 uA, every line budgeted at ff_hot.
+     - ``input_noise`` row at every corner; the noise bench prints the three largest
+       contributors
+   * - D9
+     - A kick-only start-up leaves the cell on without IBIAS, and an injector that stays on
+       moves the slope with IBIAS.
+     - minor
+     - An injector that shuts off once the cell conducts, and a clamp that holds the cell
+       off below about 2 uA of IBIAS.
+     - ``startup`` row, ``bias_off`` row (supply current with IBIAS removed)
+   * - D10
+     - Readings 10 dB apart sample the stages' 10 dB log ripple at one phase.
+     - minor
+     - Read at -14, -7, 0, +7 and +14 dB after calibrating at -20 and +20 dB.
+     - ``function`` rows
+   * - D11
+     - A rectifier ratio of 4 gives 4.8 uA of swing and 144 mV/decade.
+     - minor
+     - Ratio k of 7 or 8.
+     - ``slope`` row
+   * - D12
+     - Coupling-resistor and flicker noise raise the middle taps' floor to about 20 uV rms.
+     - minor
+     - The 20 pF input coupling of D8.
+     - ``ratio_range`` row, ``model_range`` stretch row (model not built yet)
+   * - R1
+     - R_out returns I_A - I_B (about +/-17 uA) into VMID. A divider's source resistance
+       moves VMID by about 60 mV, and a phase read against VMID moves by 12 degrees or more
+       with magnitude alone. The phase bench with equal inputs cannot see it.
+     - serious
+     - The XOR's complementary load is filtered the same way and brought out as VPHSN, and
+       the phase is read as VPHS - VPHSN. VMID is buffered so that X keeps its headroom.
+       The phase bench adds two points at 80 degrees with A at 100 uV and 100 mV.
+     - ``phase_unequal`` row at every corner
+   * - R2
+     - Transistors are silent in transient, so the range row misses the noise shift at the
+       lowest level (about 0.33 dB at 100 uV by the plan's own floor).
+     - serious
+     - A row at every corner that adds the noise shift, from .noise at the taps, to each
+       level's deviation. Not built yet; listed as open.
+     - open (``signoff/pending``)

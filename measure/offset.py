@@ -1,0 +1,29 @@
+"""offset bench: channel-to-channel magnitude offset at equal inputs, in dB of the local slope."""
+import os
+
+from measure.levels import read_levels
+from measure.waves import MeasureError, load, main_guard
+
+STEP_DB = 6.0
+
+
+def offset(levels):
+    """Signed offset in dB: the equal-input reading over the slope between the +/-6 dB levels."""
+    by_ratio = {round(level["ratio_db"], 1): level["mean"] for level in levels}
+    for ratio in (-STEP_DB, 0.0, STEP_DB):
+        if ratio not in by_ratio:
+            raise MeasureError(f"no level at {ratio:+.0f} dB")
+    slope = (by_ratio[STEP_DB] - by_ratio[-STEP_DB]) / (2 * STEP_DB)
+    if slope <= 0:
+        raise MeasureError("output does not rise with the ratio")
+    return by_ratio[0.0] / slope, slope
+
+
+def measure(folder):
+    columns = load(os.path.join(folder, "offset.txt"), ["time", "step", "ampa", "ampb", "vmag", "vmid"])
+    value, slope = offset(read_levels(columns, "vmag", "vmid"))
+    return {"offset_db": value, "local_slope_mv_db": slope * 1e3}
+
+
+if __name__ == "__main__":
+    main_guard(measure)

@@ -1,0 +1,45 @@
+* whilog channel: input coupling, eight limiting stages, nine rectifiers and the sum cascode
+.include lim_stage.spice
+.include ac_couple.spice
+.include rectifier.spice
+
+.subckt channel INP INN OUTP OUTN IOUT NBS NBR VCM VCAS VDD VSS
+
+* input coupling, 20 pF and 4 MOhm
+XC0 INP INN IN0P IN0N VCM VSS ac_couple res_l=542
+
+* stages 1 and 2, scaled for noise
+XS1 IN0P IN0N S1P S1N NBS VDD VSS lim_stage pair_w=400 tails=40 load_w=6 load_l=26.8 cm_w=4 cm_l=32.6
++ cap_w=89.3 cap_l=89.3
+XS2 S1P S1N S2P S2N NBS VDD VSS lim_stage pair_w=180 tails=18 load_w=2 load_l=19.5 cm_w=2 cm_l=36.4
++ cap_w=59.9 cap_l=59.9
+
+* stages 3 to 8, coupled before 3, 5 and 7
+XC3 S2P S2N C3P C3N VCM VSS ac_couple
+XS3 C3P C3N S3P S3N NBS VDD VSS lim_stage
+XS4 S3P S3N S4P S4N NBS VDD VSS lim_stage
+XC5 S4P S4N C5P C5N VCM VSS ac_couple
+XS5 C5P C5N S5P S5N NBS VDD VSS lim_stage
+XS6 S5P S5N S6P S6N NBS VDD VSS lim_stage
+XC7 S6P S6N C7P C7N VCM VSS ac_couple
+XS7 C7P C7N S7P S7N NBS VDD VSS lim_stage
+XS8 S7P S7N OUTP OUTN NBS VDD VSS lim_stage
+
+* taps: the input, the odd stage outputs, and the far sides of the couplings
+XR0 IN0P IN0N SUM NBR VDD VSS rectifier
+XR1 S1P S1N SUM NBR VDD VSS rectifier
+XR2 C3P C3N SUM NBR VDD VSS rectifier
+XR3 S3P S3N SUM NBR VDD VSS rectifier
+XR4 C5P C5N SUM NBR VDD VSS rectifier
+XR5 S5P S5N SUM NBR VDD VSS rectifier
+XR6 C7P C7N SUM NBR VDD VSS rectifier
+XR7 S7P S7N SUM NBR VDD VSS rectifier
+XR8 OUTP OUTN SUM NBR VDD VSS rectifier
+
+* sum cascode, 2 uA/um at the full 72 uA like the replica in the bias cell
+XMC IOUT VCAS SUM VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* wire load: the sum line runs past all nine rectifiers
+CWS SUM VSS 150f
+
+.ends channel

@@ -1,0 +1,139 @@
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from measure import function, magnitude, noise, offset, phase, waves
+from measure.waves import MeasureError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def bench_folder(tmp_path, case, name):
+    shutil.copy(os.path.join(CASES, case), tmp_path / f"{name}.txt")
+    return str(tmp_path)
+
+
+# waveform reading
+
+def test_cycle_mean_removes_ripple():
+    time = np.linspace(0, 10 * waves.PERIOD, 2001)
+    value = 0.25 + 0.1 * np.sin(2 * np.pi * 455e3 * time) + 0.05 * np.sin(4 * np.pi * 455e3 * time)
+    assert waves.cycle_mean(time, value, time[-1], 6) == pytest.approx(0.25, abs=1e-5)
+
+
+def test_window_outside_data_fails():
+    time = np.linspace(0, waves.PERIOD, 11)
+    with pytest.raises(MeasureError):
+        waves.cycle_mean(time, time, time[-1], 6)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        function.measure(str(tmp_path))
+
+
+def test_garbled_wave_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        waves.load(os.path.join(CASES, "garbled_wave.txt"), ["time", "step"])
+
+
+def test_missing_column_fails(tmp_path):
+    folder = bench_folder(tmp_path, "offset_0p3_db.txt", "function")
+    with pytest.raises(MeasureError):
+        waves.load(os.path.join(folder, "function.txt"), ["time", "phase"])
+
+
+# function
+
+def test_function_case_reads_half_db(tmp_path):
+    figures = function.measure(bench_folder(tmp_path, "function_half_db.txt", "function"))
+    assert figures["read_error_db"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["cal_slope_mv_db"] == pytest.approx(8.75, rel=1e-3)
+
+
+@pytest.mark.parametrize("errors, worst", [({-14: 0.3, 7: -0.6}, 0.6), ({-14: -0.6, 7: 0.3}, 0.6)])
+def test_function_worst_in_either_order(errors, worst):
+    levels = [{"ratio_db": float(r), "mean": 0.009 * (r + errors.get(r, 0.0))} for r in (-20, -14, -7, 0, 7, 14, 20)]
+    assert function.read_error(levels)[0] == pytest.approx(worst, abs=1e-9)
+
+
+def test_function_falling_output_fails():
+    levels = [{"ratio_db": float(r), "mean": -0.009 * r} for r in (-20, -14, -7, 0, 7, 14, 20)]
+    with pytest.raises(MeasureError):
+        function.read_error(levels)
+
+
+# magnitude
+
+def test_magnitude_case_loses_lowest_level(tmp_path):
+    figures = magnitude.measure(bench_folder(tmp_path, "magnitude_54_db.txt", "magnitude"))
+    assert figures["range_db"] == pytest.approx(54.0, abs=1e-6)
+    assert figures["slope_mv_dec"] == pytest.approx(175.0, rel=1e-4)
+
+
+def test_magnitude_bump_at_either_end():
+    ratios = np.arange(11) * 6.0 - 29.5
+    low = 0.00875 * (ratios + np.where(np.arange(11) == 0, 2.0, 0.0))
+    high = 0.00875 * (ratios + np.where(np.arange(11) == 10, 2.0, 0.0))
+    assert magnitude.longest_run(ratios, low)[0] == pytest.approx(54.0)
+    assert magnitude.longest_run(ratios, high)[0] == pytest.approx(54.0)
+    assert magnitude.longest_run(ratios, 0.00875 * ratios)[0] == pytest.approx(60.0)
+
+
+def test_magnitude_falling_output_fails():
+    ratios = np.arange(5) * 6.0
+    with pytest.raises(MeasureError):
+        magnitude.longest_run(ratios, -ratios)
+
+
+# phase
+
+def test_phase_case(tmp_path):
+    figures = phase.measure(bench_folder(tmp_path, "phase_1p5_deg.txt", "phase"))
+    assert figures["error_deg"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["slope_mv_deg"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["shift_deg"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_phase_shift_signs_and_order():
+    equal = {80.0: 0.4}
+    slope = -0.005
+    assert phase.unequal_shift(equal, [(80.0, 0.4 + 0.005), (80.0, 0.4 - 0.015)], slope) == pytest.approx(3.0)
+    assert phase.unequal_shift(equal, [(80.0, 0.4 - 0.015), (80.0, 0.4 + 0.005)], slope) == pytest.approx(3.0)
+    assert phase.unequal_shift(equal, [(80.0, 0.4 + 0.015)], slope) == pytest.approx(-3.0)
+
+
+# offset
+
+def test_offset_case(tmp_path):
+    figures = offset.measure(bench_folder(tmp_path, "offset_0p3_db.txt", "offset"))
+    assert figures["offset_db"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["local_slope_mv_db"] == pytest.approx(9.0, rel=1e-4)
+
+
+def test_offset_sign():
+    levels = [{"ratio_db": 0.0, "mean": -0.0027}, {"ratio_db": 6.0, "mean": 0.0513}, {"ratio_db": -6.0, "mean": -0.0567}]
+    assert offset.offset(levels)[0] == pytest.approx(-0.3, abs=1e-6)
+
+
+# noise
+
+def test_noise_case():
+    figures = noise.measure_file(os.path.join(CASES, "noise_case.txt"))
+    assert figures["input_nv"] == pytest.approx(12.0)
+    # output gain 1000: rap 5 uV, xm2 4 uV, xm1 3 uV at the output
+    assert figures["top1_nv"] == pytest.approx(5.0)
+    assert figures["top2_nv"] == pytest.approx(4.0)
+    assert figures["top3_nv"] == pytest.approx(3.0)
+
+
+def test_noise_garbled_fails():
+    with pytest.raises(MeasureError):
+        noise.measure_file(os.path.join(CASES, "noise_garbled.txt"))
+
+
+def test_noise_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.measure(str(tmp_path))

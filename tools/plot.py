@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Plots of a typical run: VMAG - VMID over the function levels and VPHS - VPHSN over phase."""
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure.levels import read_levels
+from measure.waves import load
+
+
+def magnitude_plot(folder, name, out, title):
+    columns = load(os.path.join(folder, name), ["time", "step", "ampa", "ampb", "vmag", "vmid"])
+    levels = read_levels(columns, "vmag", "vmid")
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.plot([level["ratio_db"] for level in levels], [level["mean"] * 1e3 for level in levels], "o-")
+    axis.set_xlabel("20 log10(A/B) (dB), B at 3 mV")
+    axis.set_ylabel("VMAG - VMID (mV)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def phase_plot(folder, out, title):
+    columns = load(os.path.join(folder, "phase.txt"), ["time", "step", "ampa", "ampb", "phase", "vphs", "vphsn"])
+    levels = [level for level in read_levels(columns, "vphs", "vphsn") if abs(level["ratio_db"]) < 0.01]
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.plot([level["phase"] for level in levels], [level["mean"] * 1e3 for level in levels], "o-")
+    axis.set_xlabel("phase of A against B (degrees), both at 10 mV")
+    axis.set_ylabel("VPHS - VPHSN (mV)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("function_run")
+    parser.add_argument("phase_run")
+    parser.add_argument("out")
+    parser.add_argument("--magnitude_run")
+    args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    magnitude_plot(args.function_run, "function.txt", os.path.join(args.out, "function_tt.png"), "function bench, schematic, tt")
+    phase_plot(args.phase_run, os.path.join(args.out, "phase_tt.png"), "phase bench, schematic, tt")
+    if args.magnitude_run:
+        magnitude_plot(args.magnitude_run, "magnitude.txt", os.path.join(args.out, "magnitude_tt.png"), "magnitude bench, schematic, tt")
+
+
+if __name__ == "__main__":
+    main()
