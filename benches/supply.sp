@@ -43,7 +43,7 @@ echo "idd_ma = $&idd_ma"
 alter IBIAS dc=0
 tran 20n 30.77u 0 40n
 meas tran ioff avg i(vdd) from=17.58u to=30.77u
-let idd_off_ma = -1000*ioff
-echo "idd_off_ma = $&idd_off_ma"
+let idd_off_ua = -1e6*ioff
+echo "idd_off_ua = $&idd_off_ua"
 .endc
 .end

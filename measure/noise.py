@@ -6,6 +6,32 @@ from measure.waves import MeasureError, main_guard
 
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 TOP = 3
+BOLTZMANN = 1.380649e-23
+SOURCE_OHMS = 1e3
+
+# input coupling of each channel (netlist/channel.spice, XC0): res_xhigh_po w and l, MIM w and l in um
+INPUT_BIAS_W = 0.35
+INPUT_BIAS_L = 542.0
+INPUT_CAP_W = 99.85
+INPUT_CAP_L = 99.85
+SHEET_OHMS = {"low": 1700.0, "high": 2300.0}
+MIM_F_PER_UM2 = {"low": 1.78e-15, "high": 2.23e-15}
+MIM_DW_UM = {"low": 0.055, "high": 0.245}
+
+
+def input_bias_noise(temp_c, res_corner, cap_corner, frequency=455e3):
+    """Input-referred density of the two input bias resistors' bodies, which the kit's res_xhigh_po
+    model leaves silent in .noise. A noise current i at the coupled node refers to the input as
+    i (R_source + 1/(j w C)), whatever loads that node."""
+    sheet = SHEET_OHMS.get(res_corner, 2000.0)
+    tc1 = -1.47e-3 - 5e-7 * sheet
+    resistance = sheet * (INPUT_BIAS_L - 0.0592) / (INPUT_BIAS_W - 0.056 - 0.0672 * (0.69 - INPUT_BIAS_W))
+    resistance *= 1 + tc1 * (temp_c - 25.0)
+    dw = MIM_DW_UM.get(cap_corner, 0.15)
+    capacitance = MIM_F_PER_UM2.get(cap_corner, 2e-15) * (INPUT_CAP_W + dw) * (INPUT_CAP_L + dw)
+    current = (4 * BOLTZMANN * (temp_c + 273.15) / resistance) ** 0.5
+    impedance = abs(complex(SOURCE_OHMS, -1 / (2 * 3.141592653589793 * frequency * capacitance)))
+    return 2 ** 0.5 * current * impedance
 
 
 def parse(path):
@@ -47,7 +73,7 @@ def device_totals(values):
     return totals
 
 
-def measure_file(path):
+def measure_file(path, temp_c=27.0, res_corner="", cap_corner=""):
     values = parse(path)
     if abs(values["frequency"] - 455e3) > 1.0:
         raise MeasureError(f"noise taken at {values['frequency']:.0f} Hz, not 455 kHz")
@@ -56,7 +82,10 @@ def measure_file(path):
     if not totals:
         raise MeasureError("no device contributions in the noise file")
     ranked = sorted(totals.items(), key=lambda item: item[1], reverse=True)[:TOP]
-    figures = {"input_nv": values["inoise_spectrum"] * 1e9}
+    simulated = values["inoise_spectrum"]
+    added = input_bias_noise(temp_c, res_corner, cap_corner, values["frequency"])
+    print(f"from .noise {simulated * 1e9:.2f} nV/rtHz, input bias resistor bodies added by hand {added * 1e9:.2f} nV/rtHz")
+    figures = {"input_nv": (simulated ** 2 + added ** 2) ** 0.5 * 1e9, "noise_sim_nv": simulated * 1e9}
     for rank, (device, value) in enumerate(ranked, start=1):
         print(f"contributor {rank}: {device} gives {value / gain * 1e9:.2f} nV/rtHz at the input")
         figures[f"top{rank}_nv"] = value / gain * 1e9
@@ -64,7 +93,8 @@ def measure_file(path):
 
 
 def measure(folder):
-    return measure_file(os.path.join(folder, "noise.txt"))
+    return measure_file(os.path.join(folder, "noise.txt"), float(os.environ.get("SIGNOFF_TEMP", "27")),
+                        os.environ.get("SIGNOFF_RES", ""), os.environ.get("SIGNOFF_CAP", ""))
 
 
 if __name__ == "__main__":

@@ -122,7 +122,8 @@ def test_offset_sign():
 
 def test_noise_case():
     figures = noise.measure_file(os.path.join(CASES, "noise_case.txt"))
-    assert figures["input_nv"] == pytest.approx(12.0)
+    assert figures["noise_sim_nv"] == pytest.approx(12.0)
+    assert figures["input_nv"] == pytest.approx((12.0 ** 2 + 1.599 ** 2) ** 0.5, abs=2e-3)
     # output gain 1000: rap 5 uV, xm2 4 uV, xm1 3 uV at the output
     assert figures["top1_nv"] == pytest.approx(5.0)
     assert figures["top2_nv"] == pytest.approx(4.0)
@@ -137,3 +138,19 @@ def test_noise_garbled_fails():
 def test_noise_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
         noise.measure(str(tmp_path))
+
+
+def test_input_bias_noise_known_answer():
+    # 4 MOhm at 27 C: 64.3 fA/rtHz into 1 kOhm + 1/(j w 20 pF), 1.13 nV/rtHz a side, two sides
+    assert noise.input_bias_noise(27.0, "", "") * 1e9 == pytest.approx(1.599, abs=0.01)
+    # low sheet and hot gives more noise, high and cold less
+    assert noise.input_bias_noise(85.0, "low", "low") > noise.input_bias_noise(27.0, "", "")
+    assert noise.input_bias_noise(-20.0, "high", "high") < noise.input_bias_noise(27.0, "", "")
+
+
+def test_input_bias_constants_match_netlist():
+    root = os.path.dirname(CASES).rsplit(os.sep, 1)[0]
+    channel = open(os.path.join(root, "netlist", "channel.spice")).read()
+    coupling = open(os.path.join(root, "netlist", "ac_couple.spice")).read()
+    assert f"ac_couple res_l={noise.INPUT_BIAS_L:g}" in channel
+    assert f"cap_w={noise.INPUT_CAP_W:g} cap_l={noise.INPUT_CAP_L:g} res_w={noise.INPUT_BIAS_W:g}" in coupling

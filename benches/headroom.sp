@@ -1,0 +1,67 @@
+* whilog headroom: smallest V_DS of the stacked devices and the range of node X, B at 3 mV, A at 100 uV and 100 mV
+.include ../netlist/whilog.spice
+
+.param fif=455k
+.param level={14/fif}
+.param ref=3m
+
+* supply and bias current
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+
+* A at 100 uV, then at 100 mV; each level lasts 14 IF cycles
+BSTEP step 0 V = floor(time/level)
+BAMPA ampa 0 V = v(step) < 1 ? 100u : 100m
+BAMPB ampb 0 V = ref
+
+* inputs through 1 kOhm a side
+BAP sap 0 V = 0.5*v(ampa)*sin(2*pi*fif*time)
+BAN san 0 V = -0.5*v(ampa)*sin(2*pi*fif*time)
+BBP sbp 0 V = 0.5*v(ampb)*sin(2*pi*fif*time)
+BBN sbn 0 V = -0.5*v(ampb)*sin(2*pi*fif*time)
+RAP sap inap 1k
+RAN san inan 1k
+RBP sbp inbp 1k
+RBN sbn inbn 1k
+
+XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
+
+* ADC load on each output
+CLM vmag 0 2p
+RLM vmag vmid 10meg
+CLP vphs 0 2p
+RLP vphs vmid 10meg
+CLN vphsn 0 2p
+RLN vphsn vmid 10meg
+
+.control
+set num_threads=1
+
+* every node that bounds a stacked device
+save v(step) v(ampa) v(ampb) v(vdd) v(xdut.xa.sum) v(xdut.xa.xr0.source1) v(xdut.xa.xr0.source2)
+save v(xdut.xa.xr1.source1) v(xdut.xa.xr1.source2) v(xdut.xa.xr2.source1) v(xdut.xa.xr2.source2)
+save v(xdut.xa.xr3.source1) v(xdut.xa.xr3.source2) v(xdut.xa.xr4.source1) v(xdut.xa.xr4.source2)
+save v(xdut.xa.xr5.source1) v(xdut.xa.xr5.source2) v(xdut.xa.xr6.source1) v(xdut.xa.xr6.source2)
+save v(xdut.xa.xr7.source1) v(xdut.xa.xr7.source2) v(xdut.xa.xr8.source1) v(xdut.xa.xr8.source2)
+save v(xdut.xa.xs1.tail) v(xdut.xa.xs2.tail) v(xdut.xa.xs3.tail) v(xdut.xa.xs4.tail) v(xdut.xa.xs5.tail)
+save v(xdut.xa.xs6.tail) v(xdut.xa.xs7.tail) v(xdut.xa.xs8.tail) v(xdut.xa.s1p) v(xdut.xa.s1n) v(xdut.xa.s2p)
+save v(xdut.xa.s2n) v(xdut.xa.s3p) v(xdut.xa.s3n) v(xdut.xa.s4p) v(xdut.xa.s4n) v(xdut.xa.s5p) v(xdut.xa.s5n)
+save v(xdut.xa.s6p) v(xdut.xa.s6n) v(xdut.xa.s7p) v(xdut.xa.s7n) v(xdut.aoutp) v(xdut.aoutn) v(xdut.xb.sum)
+save v(xdut.xb.xr0.source1) v(xdut.xb.xr0.source2) v(xdut.xb.xr1.source1) v(xdut.xb.xr1.source2)
+save v(xdut.xb.xr2.source1) v(xdut.xb.xr2.source2) v(xdut.xb.xr3.source1) v(xdut.xb.xr3.source2)
+save v(xdut.xb.xr4.source1) v(xdut.xb.xr4.source2) v(xdut.xb.xr5.source1) v(xdut.xb.xr5.source2)
+save v(xdut.xb.xr6.source1) v(xdut.xb.xr6.source2) v(xdut.xb.xr7.source1) v(xdut.xb.xr7.source2)
+save v(xdut.xb.xr8.source1) v(xdut.xb.xr8.source2) v(xdut.xb.xs1.tail) v(xdut.xb.xs2.tail) v(xdut.xb.xs3.tail)
+save v(xdut.xb.xs4.tail) v(xdut.xb.xs5.tail) v(xdut.xb.xs6.tail) v(xdut.xb.xs7.tail) v(xdut.xb.xs8.tail)
+save v(xdut.xb.s1p) v(xdut.xb.s1n) v(xdut.xb.s2p) v(xdut.xb.s2n) v(xdut.xb.s3p) v(xdut.xb.s3n) v(xdut.xb.s4p)
+save v(xdut.xb.s4n) v(xdut.xb.s5p) v(xdut.xb.s5n) v(xdut.xb.s6p) v(xdut.xb.s6n) v(xdut.xb.s7p) v(xdut.xb.s7n)
+save v(xdut.boutp) v(xdut.boutn) v(xdut.ia) v(xdut.ib) v(xdut.xsub.innera) v(xdut.xsub.innerx) v(xdut.vmid)
+save v(xdut.xphs.tail) v(xdut.xphs.drain_l1) v(xdut.xphs.drain_l2) v(xdut.xphs.out_p) v(xdut.xphs.out_n)
+
+* two levels of 14 cycles: 61.5 us
+tran 20n 61.5u 0 40n
+set wr_singlescale
+set wr_vecnames
+wrdata headroom.txt all
+.endc
+.end

@@ -1,0 +1,90 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from plain
+ngspice runs of the block with bench-side stand-ins unless a `signoff sim` run is named.
+
+## Limiting stage
+
+**Pole too high.** The first load capacitor (27 x 27 um MIM) gave a 3.9 MHz pole with the next stage and
+a rectifier as load. Cause: the rectifier's input capacitance was not in the estimate. Fix: 30.7 x 30.7 um,
+which gives 2.99 MHz at typical.
+
+**Gain off at the corners with a fixed tail current.** With a 5 uA diode as NBS the stage gave 11.5 dB at
+ss_cold and 8.1 dB at ff_hot, because gm/ID and the res_high_po sheet both move with the corner. Fix: the
+stage bench takes NBS from the bias cell, whose constant-gm loop makes gm x R_L a resistor ratio. The stage
+still reads 9.63 dB at ss_cold and 10.37 dB at ff_hot (`signoff sim ... stage`), because the bias cell's
+reference device runs at 0.4 uA/um with L = 0.5 um while the pairs run at 0.25 uA/um with L = 1 um. It is
+listed as open.
+
+## AC coupling
+
+**Inter-stage coupling lost 1.2 dB.** The rectifier presents about 1.16 pF a side, which against a 10 pF
+coupling capacitor gave 1.22 dB of loss. Fix: 20 pF with 1 MOhm, 0.63 dB of loss, high-pass 5.8 to 9.8 kHz.
+
+**res_xhigh_po is silent in .noise.** The kit models its body as a voltage-dependent resistor, and ngspice
+gives such an element no noise. Only the two heads appear in the noise report. Fix in the measurement: the
+noise bench adds the bodies of the two 4 MOhm input bias resistors by hand, as a noise current times the
+source-side impedance (1 kOhm plus the 20 pF coupling), at the corner's sheet resistance and temperature.
+The inter-stage bias resistors refer to the input through 20 dB of gain and are left out (about 0.3 nV/rtHz).
+
+**Mismatch seeds had no effect in a plain deck.** A second `.option seed` did not override the header's,
+so 20 samples came out equal. Mismatch runs are made by the sign-off tool, which sets the seed itself.
+
+## Rectifier
+
+**Ratio k = 8 behaved like 9.8.** The big devices' drains sit at VDD, about 1.1 V above OUT, so DIBL lifts
+their share of the tail. Fix: k drawn as 7, which is about 8.4 in use (1.67 uA at zero input, typical).
+
+## Subtractor
+
+**First mirror was off by up to 0.65 uA over X.** Cascodes at L = 1 um shielded the main devices by only
+about 60, and the cascode bias let the main devices' V_SD fall as the current rose. 1 dB is 0.6 uA. Fix:
+cascodes at L = 3 um, a resistor-plus-replica cascode bias that holds the main V_SD at 0.23 V at 72 uA,
+and 1.5 times the main device area.
+
+**False operating point.** At ff_hot a standalone bench with ideal current sinks settled with IA at -54 V.
+Fix: `.nodeset` and a clamp diode in that bench only. The real channels sink through cascodes and show no
+such state.
+
+**Model bins.** A pfet_01v8_lvt instance wider than about 1000 um in total has no model bin. Wide devices
+are drawn as several instances.
+
+**Output filter loaded by the ADC.** R_f of 91 kOhm lost 1.05 % of the output into the 10 MOhm load to
+VMID. Fix: R_f of 30 kOhm (0.45 %) with C_f of 5.5 pF.
+
+## Bias
+
+**Cell current moved with VDD.** Without cascodes in the constant-gm core the current moved 2.9 % per
+100 mV of VDD and gm x R spread +/-4 % over corners, from channel-length modulation. Fix: core cascodes and
+L = 4 um PMOS mirrors, 1.35 % per 100 mV and -1.1 / +0.3 % over corners.
+
+**Shorter PMOS made it worse.** Shorter mirrors were tried in the hope that the NMOS and PMOS length errors
+would cancel. They add (4 %), so the change was dropped.
+
+**Power-down leaked through the V_GS/R leg.** At 1 uA of IBIAS the clamp held the core off but the injector
+still ran the V_GS/R leg (14 uA drawn, NBR at 1 uA). Fix: a clamp-controlled PMOS in series with the
+injector and a second clamp on the leg's drive node.
+
+**Plain divider for VMID.** A divider cannot both stay off in power-down and hold VMID within 20 mV for the
++/-20 uA that R_out returns. Fix: VMID from a replica of the stages' I x R drop, buffered by a PMOS follower
+with 100 uA above it.
+
+## Whole circuit
+
+**Last level cut to a stub.** The first stepped benches ran to exactly seven levels, so the level counter
+stepped once more at the final time point and left a level of one sample, which the measurement refused.
+Fix: each transient ends 0.1 us before the last level would.
+
+**Rectifier sources rise above the sum node.** At ss_cold the headroom bench reads -0.024 V of V_DS on a
+rectifier small device (`signoff sim ... headroom --corner ss_cold`). Cause: with 300 mV of clipped signal a
+pair's common source follows its higher gate and rises by about 0.15 V, while VCAS holds the sum node only
+about 0.2 V above the quiescent source. The device is off at that moment, and the function rows still hold
+at every corner, but the row is open.
+
+**Node X above the mirror's compliance at ss_cold.** X reached 1.412 V (limit VDD - 0.35 V = 1.35 V) with A
+at 100 mV, because VMID sits at 1.109 V there instead of VDD - 0.7 V. Open.
+
+**Phase reading moves with amplitude.** With A at 100 uV and 100 mV and B at 3 mV the phase reading at
+80 degrees moved by 4.99 degrees at typical (`signoff sim ... phase --corner tt`). The VMID path is gone
+(the phase is read against VPHSN), so what is left is the limiter chain's own phase, which depends on how
+many stages clip. Open.
