@@ -21,7 +21,9 @@ BAP sap 0 V = 0.5*v(ampa)*sin(2*pi*fif*time)
 BAN san 0 V = -0.5*v(ampa)*sin(2*pi*fif*time)
 BBP sbp 0 V = 0.5*v(ampb)*sin(2*pi*fif*time)
 BBN sbn 0 V = -0.5*v(ampb)*sin(2*pi*fif*time)
-RAP sap inap 1k
+* zero-volt source for the .noise run that follows the transient
+VNZ sap sapn dc 0 ac 1
+RAP sapn inap 1k
 RAN san inan 1k
 RBP sbp inbp 1k
 RBN sbn inbn 1k
@@ -44,5 +46,14 @@ tran 20n 338.4u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata magnitude.txt v(step) v(ampa) v(ampb) v(vmag) v(vmid)
+
+* noise at the stage 6 tap, integrated over the taps' band, for the noise shift of each level
+save all
+noise v(xdut.xa.s6p, xdut.xa.s6n) VNZ dec 20 1k 100meg
+setplot noise2
+print onoise_total > tapnoise.txt
+setplot noise1
+let gain = onoise_spectrum/inoise_spectrum
+wrdata tapgain.txt gain
 .endc
 .end

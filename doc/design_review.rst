@@ -102,6 +102,7 @@ the README's table of results, with the run that made them.
      - Transistors are silent in transient, so the range row misses the noise shift at the
        lowest level (about 0.33 dB at 100 uV by the plan's own floor).
      - serious
-     - A row at every corner that adds the noise shift, from .noise at the taps, to each
-       level's deviation. Not built yet; listed as open.
-     - open (``signoff/pending``)
+     - The magnitude bench integrates .noise at the stage 6 tap, refers it to the input through
+       the gain at 455 kHz, raises each level's reading by 10 log10(1 + 2 sigma^2 / A^2) and
+       takes the range again.
+     - ``range_noise`` row at every corner

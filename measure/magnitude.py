@@ -7,6 +7,35 @@ from measure.levels import read_levels
 from measure.waves import MeasureError, line_fit, load, main_guard
 
 CONFORMANCE_DB = 1.0
+IF_HZ = 455e3
+
+
+def noise_shift_db(amplitude, noise_rms):
+    """Rise of a level's reading from noise at the taps: the taps see signal power A^2/2 plus
+    noise power, so the reading rises by 10 log10(1 + 2 sigma^2 / A^2)."""
+    return 10 * np.log10(1 + 2 * noise_rms ** 2 / np.asarray(amplitude, dtype=float) ** 2)
+
+
+def tap_noise_rms(folder):
+    """Input-referred rms noise at the taps: integrated output noise over the IF gain at 455 kHz."""
+    path = os.path.join(folder, "tapnoise.txt")
+    if not os.path.exists(path):
+        raise MeasureError(f"missing noise file {path}")
+    total = None
+    with open(path) as handle:
+        for line in handle:
+            if line.strip().startswith("onoise_total"):
+                try:
+                    total = float(line.split("=")[1])
+                except (IndexError, ValueError):
+                    raise MeasureError(f"unparsed line in {path}: {line.strip()}")
+    if total is None:
+        raise MeasureError(f"{path} lacks onoise_total")
+    gain = load(os.path.join(folder, "tapgain.txt"), ["frequency", "gain"], scale="frequency")
+    at_if = float(np.exp(np.interp(np.log(IF_HZ), np.log(gain["frequency"]), np.log(gain["gain"]))))
+    if not at_if > 0:
+        raise MeasureError("no gain to the tap at 455 kHz")
+    return total / at_if
 
 
 def longest_run(ratios_db, means, conformance=CONFORMANCE_DB):
@@ -41,9 +70,16 @@ def measure(folder):
     means = [level["mean"] for level in levels]
     span, slope, deviation = longest_run(ratios, means)
     all_slope, all_intercept = line_fit(ratios, means)
-    for ratio, mean in zip(ratios, means):
-        print(f"level {ratio:+.1f} dB: {mean * 1e3:+.2f} mV, {(mean - all_slope * ratio - all_intercept) / all_slope:+.3f} dB off the whole line")
-    return {"range_db": span, "slope_mv_dec": slope * 20 * 1e3, "conformance_db": deviation}
+
+    # the same range with each level moved by its noise shift (A's less B's), since transient devices are silent
+    noise = tap_noise_rms(folder)
+    shifts = noise_shift_db([level["a"] for level in levels], noise) - noise_shift_db([level["b"] for level in levels], noise)
+    noisy = [mean + all_slope * shift for mean, shift in zip(means, shifts)]
+    noisy_span, _, _ = longest_run(ratios, noisy)
+    for ratio, mean, shift in zip(ratios, means, shifts):
+        print(f"level {ratio:+.1f} dB: {mean * 1e3:+.2f} mV, {(mean - all_slope * ratio - all_intercept) / all_slope:+.3f} dB off the whole line, noise shift {shift:+.3f} dB")
+    return {"range_db": span, "slope_mv_dec": slope * 20 * 1e3, "conformance_db": deviation,
+            "noise_floor_uv": noise * 1e6, "range_noise_db": noisy_span}
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ def run_dir(argv):
     return os.environ.get("SIGNOFF_DIR", os.getcwd())
 
 
-def load(path, required):
+def load(path, required, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
     if not os.path.exists(path):
         raise MeasureError(f"missing data file {path}")
@@ -32,8 +32,8 @@ def load(path, required):
         except ValueError as error:
             raise MeasureError(f"unreadable data in {path}: {error}")
     names = [name.lower() for name in header]
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path} has no time column in its header")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path} has no {scale} column in its header")
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise MeasureError(f"{path} has {data.shape[1]} columns for {len(names)} names")
     if not np.all(np.isfinite(data)):
@@ -46,8 +46,8 @@ def load(path, required):
     for name in required:
         if name.lower() not in columns:
             raise MeasureError(f"{path} lacks column {name}")
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise MeasureError(f"{path} has a time column that does not rise")
+    if np.any(np.diff(columns[scale]) <= 0):
+        raise MeasureError(f"{path} has a {scale} column that does not rise")
     return columns
 
 

@@ -67,10 +67,40 @@ def test_function_falling_output_fails():
 
 # magnitude
 
+def magnitude_folder(tmp_path, case):
+    folder = bench_folder(tmp_path, case, "magnitude")
+    shutil.copy(os.path.join(CASES, "tapnoise_case.txt"), tmp_path / "tapnoise.txt")
+    shutil.copy(os.path.join(CASES, "tapgain_case.txt"), tmp_path / "tapgain.txt")
+    return folder
+
+
 def test_magnitude_case_loses_lowest_level(tmp_path):
-    figures = magnitude.measure(bench_folder(tmp_path, "magnitude_54_db.txt", "magnitude"))
+    figures = magnitude.measure(magnitude_folder(tmp_path, "magnitude_54_db.txt"))
     assert figures["range_db"] == pytest.approx(54.0, abs=1e-6)
     assert figures["slope_mv_dec"] == pytest.approx(175.0, rel=1e-4)
+    # 10 mV rms at the tap over a gain of 1000
+    assert figures["noise_floor_uv"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["range_noise_db"] == pytest.approx(54.0, abs=1e-6)
+
+
+def test_magnitude_missing_noise_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        magnitude.measure(bench_folder(tmp_path, "magnitude_54_db.txt", "magnitude"))
+
+
+def test_noise_shift_known_answer():
+    # 20 uV rms against 100 uV peak: 10 log10(1.08)
+    assert magnitude.noise_shift_db(1e-4, 2e-5) == pytest.approx(0.3342, abs=1e-4)
+    assert magnitude.noise_shift_db(1e-1, 2e-5) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_noise_shift_costs_the_lowest_level():
+    ratios = np.arange(11) * 6.0 - 29.5
+    amplitudes = 3e-3 * 10 ** (ratios / 20)
+    clean = 0.00875 * ratios
+    shifted = clean + 0.00875 * magnitude.noise_shift_db(amplitudes, 1e-4)
+    assert magnitude.longest_run(ratios, clean)[0] == pytest.approx(60.0)
+    assert magnitude.longest_run(ratios, shifted)[0] == pytest.approx(54.0)
 
 
 def test_magnitude_bump_at_either_end():
