@@ -46,12 +46,14 @@ def main():
     parser.add_argument("phase_run")
     parser.add_argument("out")
     parser.add_argument("--magnitude_run")
+    parser.add_argument("--label", default="", help="the run that made the data, for the titles")
     args = parser.parse_args()
+    suffix = f", {args.label}" if args.label else ""
     os.makedirs(args.out, exist_ok=True)
-    magnitude_plot(args.function_run, "function.txt", os.path.join(args.out, "function_tt.png"), "function bench, schematic, tt")
-    phase_plot(args.phase_run, os.path.join(args.out, "phase_tt.png"), "phase bench, schematic, tt")
+    magnitude_plot(args.function_run, "function.txt", os.path.join(args.out, "function_tt.png"), f"function bench, schematic, tt{suffix}")
+    phase_plot(args.phase_run, os.path.join(args.out, "phase_tt.png"), f"phase bench, schematic, tt{suffix}")
     if args.magnitude_run:
-        magnitude_plot(args.magnitude_run, "magnitude.txt", os.path.join(args.out, "magnitude_tt.png"), "magnitude bench, schematic, tt")
+        magnitude_plot(args.magnitude_run, "magnitude.txt", os.path.join(args.out, "magnitude_tt.png"), f"magnitude bench, schematic, tt{suffix}")
 
 
 if __name__ == "__main__":

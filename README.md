@@ -1,0 +1,105 @@
+# whilog
+
+whilog is the dual-channel 455 kHz IF gain and phase detector of a one-chip vector reflectometer, in
+SKY130 at transistor level. Channel A takes the measured signal and channel B the reference. Each channel
+is a successive-detection log amp: an AC-coupled input, eight 10 dB limiting stages and a current-mode
+full-wave rectifier at each of nine taps, whose currents are summed. A cascode-mirror subtractor turns
+the two sums into VMAG, which reads 20 log10(A/B) at about 185 mV per decade, and a Gilbert-cell XOR on
+the two last-stage outputs gives VPHS - VPHSN, which reads the phase from 0 to 180 degrees.
+
+```
+            channel A (measured)
+ INAP/N --> ac -> S1 -> S2 -> ac -> S3 -> S4 -> ac -> S5 -> S6 -> ac -> S7 -> S8 ----> phase_xor --> VPHS, VPHSN
+            |     |           |     |           |     |           |     |     |           ^
+            R0    R1          R2    R3          R4    R5          R6    R7    R8          |
+            +-----+-----------+-----+-----------+-----+-----------+-----+-----+           |
+                        nine rectifiers, summed, NMOS cascode --> IA                      |
+ INBP/N --> channel B (same cell) --> IB, and its stage 8 output -------------------------+
+ IA, IB --> subtractor: lvt cascode mirror, R_out and C_X to VMID, R_f C_f --> VMAG
+ IBIAS  --> bias: constant-gm cell, V_GS/R leg, VCM, VCAS, VMID buffer --> every block
+```
+
+R0 reads the coupled input, R2, R4 and R6 read the far (VCM-biased) side of the couplings before stages 3, 5
+and 7, and the odd taps read stage outputs. The rectifier is two unbalanced nfet_01v8 pairs (k = 7 drawn)
+with crossed inputs and their small-device drains summed, as in *Integrated two-port vector network
+analyzer design for non-invasive characterization*, section 3.6.3.
+
+## Results
+
+All figures are from the schematic (no layout is drawn yet, and no model is built yet), made by
+`signoff run signoff/whilog.toml` at commit 6ea9dd3, which ended in SIGNOFF OPEN. Corners: tt (1.8 V, 27 C),
+ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function_typical, read error after two-point calibration | at most 1 dB | 0.074 dB | | | met |
+| function, the same at every corner | at most 1 dB | 0.074 dB | 0.084 dB | 0.060 dB | met |
+| ratio_range, 100 uV to 100 mV against 3 mV | at least 60 dB | 60 dB | 60 dB | 60 dB | met |
+| slope | 160 to 190 mV/decade | 183.8 | 185.1 | 185.4 | met |
+| input_noise at 455 kHz | at most 15 nV/rtHz | 11.5 | 10.8 | 12.4 | met |
+| phase_linearity, 20 to 160 degrees at 10 mV | at most 3 degrees | 0.26 | 0.11 | 0.52 | met |
+| channel_offset, 20 mismatch samples at 1 mV | within +/-1 dB, 3-sigma | -1.51 to +1.64 dB | | | open |
+| supply_current | at most 3.6 mA | 1.49 mA | | | met |
+| startup, 20 us after the ramp | at least 0.5 mA | 1.08 mA | 0.87 mA | 1.38 mA | met |
+| model_slope, model_range | | | | | model not built |
+
+The project's own rows:
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| stage_gain (stages 3 to 8) | 9.75 to 10.25 dB | 10.06 | 9.63 | 10.37 | open |
+| stage_clip (stages 3 to 8) | 250 to 350 mV | 305 | 259 | 365 | open |
+| stage1_gain, stage1_clip | as above | 10.07, 305 | 9.72, 261 | 10.31, 362 | open |
+| stage2_gain, stage2_clip | as above | 10.04, 304 | 9.65, 260 | 10.31, 362 | open |
+| headroom_vds, smallest V_DS of stacked devices | at least 0.15 V | | -0.024 V | | open |
+| headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.805 to 1.412 V | | open (max) |
+| offset_nominal, no mismatch | within +/-0.05 dB | +0.009 dB | | | met |
+| phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | 4.99 | 5.86 | 3.47 | open |
+| range_noise, range with the taps' noise shift | at least 60 dB | 60 dB | 60 dB | 60 dB | met |
+| bias_off, supply current with IBIAS removed | at most 100 uA | 0.02 uA | 0.002 uA | 2.3 uA | met |
+
+The noise floor at the taps, referred to the input, is 14.0, 12.9 and 15.7 uV rms at tt, ss_cold and
+ff_hot, which raises the 100 uV reading by about 0.17 dB. The largest noise contributors are stage 1's pair
+devices (5.75 nV/rtHz each at tt) and the 1 kOhm sources. Open rows are listed with their reasons in
+`signoff/pending`, and the failures behind them in `doc/design_notes.md`.
+
+![VMAG over the magnitude levels](doc/magnitude_tt.png) ![VPHS - VPHSN over phase](doc/phase_tt.png)
+
+## Use
+
+```
+make sim      # the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees, PNGs in doc/
+make check    # tests of the measurement code, then signoff run on every configuration in signoff/
+```
+
+`make bench B=NAME C=CORNER` runs one bench at one corner (`signoff sim`), and `make gmid` remakes the
+gm/ID tables in `doc/gmid/` from the PDK's models.
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together
+with ngspice and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which
+`make check` prints first. Python packages are in `requirements.txt`.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| INAP, INAN | in | measured input, differential, driven through 1 kOhm a side, AC-coupled on chip |
+| INBP, INBN | in | reference input, same interface |
+| VMAG | out | magnitude, VMID + slope x log10(A/B); load 2 pF to VSS and 10 MOhm to VMID |
+| VPHS, VPHSN | out | phase, read as VPHS - VPHSN; same load each |
+| VMID | out | output reference, about VDD - 0.7 V, buffered |
+| IBIAS | in | 10 uA into the pin; below about 2 uA the bias cell is held off |
+| VDD, VSS | supply | 1.7 to 1.9 V, -20 to 85 C |
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| `netlist/` | one subcircuit a file: `lim_stage`, `ac_couple`, `rectifier`, `channel`, `subtractor`, `phase_xor`, `bias`, top `whilog` |
+| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage` and `headroom` |
+| `measure/` | Python measurements run as each bench's post |
+| `signoff/` | the locked limits (an equal copy), the configuration and the open items |
+| `tests/` | tests of the measurement code, their cases and the planted faults |
+| `tools/` | the gm/ID table generator and the plot script |
+| `doc/` | design notes, the design review table, gm/ID tables and plots |
