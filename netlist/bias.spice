@@ -3,7 +3,8 @@
 .subckt bias IBIAS NBS NBR VCM VCAS VMID VDD VSS
 
 * constant-gm core, 10 uA a branch at tt
-* gm/ID 21 at L=0.5: 0.4 uA/um, the stage pairs' density, so gm*R_L of a stage is a resistor ratio
+* gm/ID 21 at L=0.5: 0.4 uA/um. The stage pairs run at L=1 and 0.25 uA/um, a density this
+* reference does not match yet, so gm*R_L of a stage moves by about 0.4 dB over corners.
 XMN1 drain_n1 gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMN2A drain_n2 gate_n source_r VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMN2B drain_n2 gate_n source_r VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
