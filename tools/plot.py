@@ -14,30 +14,29 @@ from measure.levels import read_levels
 from measure.waves import load
 
 
-def magnitude_plot(folder, name, out, title):
-    columns = load(os.path.join(folder, name), ["time", "step", "ampa", "ampb", "vmag", "vmid"])
-    levels = read_levels(columns, "vmag", "vmid")
+def line_plot(x, y, xlabel, ylabel, title, out):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.plot([level["ratio_db"] for level in levels], [level["mean"] * 1e3 for level in levels], "o-")
-    axis.set_xlabel("20 log10(A/B) (dB), B at 3 mV")
-    axis.set_ylabel("VMAG - VMID (mV)")
+    axis.plot(x, y, "o-")
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
     axis.set_title(title, fontsize=9)
     axis.grid(True, alpha=0.4)
     figure.tight_layout()
     figure.savefig(out)
+
+
+def magnitude_plot(folder, name, out, title):
+    columns = load(os.path.join(folder, name), ["time", "step", "ampa", "ampb", "vmag", "vmid"])
+    levels = read_levels(columns, "vmag", "vmid")
+    line_plot([level["ratio_db"] for level in levels], [level["mean"] * 1e3 for level in levels],
+              "20 log10(A/B) (dB), B at 3 mV", "VMAG - VMID (mV)", title, out)
 
 
 def phase_plot(folder, out, title):
     columns = load(os.path.join(folder, "phase.txt"), ["time", "step", "ampa", "ampb", "phase", "vphs", "vphsn"])
     levels = [level for level in read_levels(columns, "vphs", "vphsn") if abs(level["ratio_db"]) < 0.01]
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.plot([level["phase"] for level in levels], [level["mean"] * 1e3 for level in levels], "o-")
-    axis.set_xlabel("phase of A against B (degrees), both at 10 mV")
-    axis.set_ylabel("VPHS - VPHSN (mV)")
-    axis.set_title(title, fontsize=9)
-    axis.grid(True, alpha=0.4)
-    figure.tight_layout()
-    figure.savefig(out)
+    line_plot([level["phase"] for level in levels], [level["mean"] * 1e3 for level in levels],
+              "phase of A against B (degrees), both at 10 mV", "VPHS - VPHSN (mV)", title, out)
 
 
 def main():

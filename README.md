@@ -68,7 +68,7 @@ devices (5.75 nV/rtHz each at tt) and the 1 kOhm sources. Open rows are listed w
 ## Use
 
 ```
-make sim      # the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees, PNGs in doc/
+make sim      # the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees, PNGs in build/sim/
 make check    # tests of the measurement code, then signoff run on every configuration in signoff/
 ```
 

@@ -88,3 +88,12 @@ at 100 mV, because VMID sits at 1.109 V there instead of VDD - 0.7 V. Open.
 80 degrees moved by 4.99 degrees at typical (`signoff sim ... phase --corner tt`). The VMID path is gone
 (the phase is read against VPHSN), so what is left is the limiter chain's own phase, which depends on how
 many stages clip. Open.
+
+**.noise after a transient saved nothing.** The magnitude bench's `save` list for the transient also
+applied to the .noise run that follows it, and ngspice refused the analysis. Fix: `save all` between them.
+
+**A planted fault the function rows cannot see.** With the big and small devices of the rectifier's first
+pair exchanged, every tap loses most of its swing and the slope falls to about 12 mV/decade, but the
+function bench calibrates at -20 and +20 dB and still reads within 0.55 to 0.62 dB. The fault stays in as a
+listed miss, the slope row catches it, and the function rows are guarded by a second fault that leaves one
+tap reading nothing (4.5 dB of read error at every corner).
