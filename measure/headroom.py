@@ -3,8 +3,8 @@ import os
 
 import numpy as np
 
-from measure.levels import MEASURED_CYCLES
-from measure.waves import PERIOD, MeasureError, load, main_guard, segments
+from measure.levels import MEASURED_CYCLES, level_spans
+from measure.waves import PERIOD, MeasureError, load, main_guard
 
 STAGES = range(1, 9)
 TAPS = range(9)
@@ -45,11 +45,7 @@ def stacked_devices():
 
 def headroom(columns, cycles=MEASURED_CYCLES):
     time = columns["time"]
-    windows = []
-    for start, end, _ in segments(time, columns["step"]):
-        if end - start < cycles * PERIOD * 0.999:
-            raise MeasureError(f"level at {start:.3e} s is shorter than {cycles} cycles")
-        windows.append((time >= end - cycles * PERIOD) & (time <= end))
+    windows = [(time >= end - cycles * PERIOD) & (time <= end) for _, end in level_spans(columns, cycles)]
     if len(windows) != 2:
         raise MeasureError(f"expected two levels, found {len(windows)}")
     inside = windows[0] | windows[1]

@@ -74,18 +74,6 @@ def cycle_mean(time, value, stop, cycles, period=PERIOD):
     return window_mean(time, value, stop - cycles * period, stop)
 
 
-def level_means(columns, stimulus, output, cycles, settle):
-    """One mean of output per level of the stimulus column: its last whole cycles, after settle seconds."""
-    time = columns["time"]
-    means = []
-    for start, end, value in segments(time, columns[stimulus]):
-        length = end - start
-        if length < settle + cycles * PERIOD * 0.999:
-            continue
-        means.append((value, cycle_mean(time, output, end, cycles)))
-    return means
-
-
 def line_fit(x, y):
     """Least-squares line y = slope * x + intercept."""
     x = np.asarray(x, dtype=float)

@@ -25,7 +25,7 @@ def deck(device, corner, temp, vds):
     spec = DEVICES[device]
     area = WIDTH * 0.29
     perimeter = 2 * (WIDTH + 0.29)
-    lines = [f"* gm/ID sweep", f".lib {PDK_LIB} {corner}", f".temp {temp}"]
+    lines = ["* gm/ID sweep", f".lib {PDK_LIB} {corner}", f".temp {temp}"]
     saves = []
 
     # one device a length, all on the same gate sweep; pfet sources and bulk at 1.8 V

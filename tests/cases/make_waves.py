@@ -3,7 +3,6 @@
 import math
 import os
 
-import numpy as np
 
 IF_HZ = 455e3
 CYCLES = 14
