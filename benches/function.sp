@@ -1,5 +1,6 @@
 * whilog function: A at -20..+20 dB around a 3 mV reference, read after a two-point calibration
 .include ../netlist/whilog.spice
+.include adc_load.spice
 
 .param fif=455k
 .param level={14/fif}
@@ -27,13 +28,7 @@ RBN sbn inbn 1k
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 
-* ADC load on each output
-CLM vmag 0 2p
-RLM vmag vmid 10meg
-CLP vphs 0 2p
-RLP vphs vmid 10meg
-CLN vphsn 0 2p
-RLN vphsn vmid 10meg
+XLOAD vmag vphs vphsn vmid 0 adc_load
 
 .control
 set num_threads=1

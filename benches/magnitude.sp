@@ -1,5 +1,6 @@
 * whilog magnitude: A stepped every 6 dB from 100 uV to 100 mV, B at 3 mV
 .include ../netlist/whilog.spice
+.include adc_load.spice
 
 .param fif=455k
 .param level={14/fif}
@@ -30,13 +31,7 @@ RBN sbn inbn 1k
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 
-* ADC load on each output
-CLM vmag 0 2p
-RLM vmag vmid 10meg
-CLP vphs 0 2p
-RLP vphs vmid 10meg
-CLN vphsn 0 2p
-RLN vphsn vmid 10meg
+XLOAD vmag vphs vphsn vmid 0 adc_load
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * whilog noise: input-referred noise density at 455 kHz from .noise, 1 kOhm sources noisy
 .include ../netlist/whilog.spice
+.include adc_load.spice
 
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
@@ -14,13 +15,7 @@ RBN inbn 0 1k
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 
-* ADC load on each output
-CLM vmag 0 2p
-RLM vmag vmid 10meg
-CLP vphs 0 2p
-RLP vphs vmid 10meg
-CLN vphsn 0 2p
-RLN vphsn vmid 10meg
+XLOAD vmag vphs vphsn vmid 0 adc_load
 
 .control
 set num_threads=1

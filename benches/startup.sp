@@ -1,5 +1,6 @@
 whilog start-up from zero, supply and bias current ramped together
 .include ../netlist/whilog.spice
+.include adc_load.spice
 
 * supply and bench bias current
 VDD vdd 0 PWL(0 0 10u {vdd})
@@ -17,13 +18,7 @@ RBN sbn inbn 1k
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 
-* ADC loads
-CMAG vmag 0 2p
-RMAG vmag vmid 10meg
-CPHS vphs 0 2p
-RPHS vphs vmid 10meg
-CPHSN vphsn 0 2p
-RPHSN vphsn vmid 10meg
+XLOAD vmag vphs vphsn vmid 0 adc_load
 
 .tran 10n 20u uic
 

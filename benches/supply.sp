@@ -1,5 +1,6 @@
 * whilog supply: current from VDD at mid scale, and with the bias current removed
 .include ../netlist/whilog.spice
+.include adc_load.spice
 
 .param fif=455k
 .param ref=3m
@@ -21,13 +22,7 @@ RBN sbn inbn 1k
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 
-* ADC load on each output
-CLM vmag 0 2p
-RLM vmag vmid 10meg
-CLP vphs 0 2p
-RLP vphs vmid 10meg
-CLN vphsn 0 2p
-RLN vphsn vmid 10meg
+XLOAD vmag vphs vphsn vmid 0 adc_load
 
 .control
 set num_threads=1

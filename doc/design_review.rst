@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before the first netlist by reading and hand calculation, and the
 findings below were fixed in it. A later reading of the plan added R1 and R2. The last
-column names the bench or row that covers each case. Figures from those benches are in
-the README's table of results, with the run that made them.
+column names the row that covers each case. Every row named ran in the sign-off run at
+commit 6ea9dd3 (``signoff run signoff/whilog.toml``), whose figures are in the README's
+table of results; a row marked open missed its limit there and is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,26 +22,26 @@ the README's table of results, with the run that made them.
      - serious
      - Every PMOS mirror is pfet_01v8_lvt, stage outputs and VCM sit at VDD - 0.7 V, and an
        NMOS cascode with one gate bias (VCAS) for both channels holds the rectifier drains.
-     - ``headroom_vds`` row (ss_cold), ``function`` rows
+     - ``headroom_vds`` row (ss_cold, open), ``function`` rows
    * - D2
      - The rectifier is even, so a tap's DC offset reads as signal; tap 2 behind two
        DC-coupled stages gave 0.24 to 0.7 dB sigma of channel offset.
      - serious
      - Taps 2, 4 and 6 read the far side of the coupling capacitors. Stage 1 pair sigma at
        most 0.3 mV, later pairs at most 1 mV.
-     - ``channel_offset`` row (20 samples)
+     - ``channel_offset`` row (20 samples, open)
    * - D3
      - Three subtractor mirrors of 800 um^2 gave 1.14 to 1.35 dB 3-sigma of offset.
      - serious
      - One pfet_01v8_lvt cascode mirror (channel A into node X). Channel B's cascode sinks
        from X directly. Mirror devices sized for sigma(dI/I) of 0.16 %.
-     - ``channel_offset`` row
+     - ``channel_offset`` row (open)
    * - D4
      - A 0.31 dB sigma budget gave 0.93 dB 3-sigma, with no room for the scatter of a
        20-sample estimate.
      - serious
      - Budget sigma at most 0.20 dB and mean at most 0.05 dB.
-     - ``channel_offset`` row, ``offset_nominal`` row (no mismatch, +/-0.05 dB)
+     - ``channel_offset`` row (open), ``offset_nominal`` row (no mismatch, +/-0.05 dB)
    * - D5
      - A 10 MOhm ADC load returned to VSS drew 90 nA through R_out + R_f, a -1.1 dB offset.
      - serious
@@ -51,14 +52,15 @@ the README's table of results, with the run that made them.
        the mirror's compliance at both ends of the range.
      - serious
      - C_X of at least 50 pF across R_out puts the first pole at X.
-     - ``headroom_x_min`` and ``headroom_x_max`` rows, ``ratio_range`` row
+     - ``headroom_x_min`` and ``headroom_x_max`` rows (max open), ``ratio_range`` row
    * - D7
      - At the weak-inversion density of a constant-gm cell a 300 mV clip gives 11.8 to 13 dB
        of gain, and the slope falls to 135 to 148 mV/decade.
      - serious
      - Pairs at gm/ID of about 21 and the constant-gm reference device at the same density,
        so gm x R_L is a resistor ratio.
-     - ``stage_gain`` and ``stage_clip`` rows at every corner, ``slope`` row
+     - ``stage_gain`` and ``stage_clip`` rows at every corner (open at ss_cold and ff_hot),
+       ``slope`` row
    * - D8
      - The 2 MOhm / 10 pF input bias, stage 2 at 30 uA and stage 1's flicker noise at
        L = 0.5 um summed to about 15.7 nV/rtHz at typical.
@@ -73,7 +75,8 @@ the README's table of results, with the run that made them.
      - minor
      - An injector that shuts off once the cell conducts, and a clamp that holds the cell
        off below about 2 uA of IBIAS.
-     - ``startup`` row, ``bias_off`` row (supply current with IBIAS removed)
+     - ``startup`` row, ``bias_off`` row (supply current with IBIAS removed); the slope at
+       IBIAS of 8 and 12 uA is not built yet (open)
    * - D10
      - Readings 10 dB apart sample the stages' 10 dB log ripple at one phase.
      - minor
@@ -97,7 +100,7 @@ the README's table of results, with the run that made them.
      - The XOR's complementary load is filtered the same way and brought out as VPHSN, and
        the phase is read as VPHS - VPHSN. VMID is buffered so that X keeps its headroom.
        The phase bench adds two points at 80 degrees with A at 100 uV and 100 mV.
-     - ``phase_unequal`` row at every corner
+     - ``phase_unequal`` row at every corner (open)
    * - R2
      - Transistors are silent in transient, so the range row misses the noise shift at the
        lowest level (about 0.33 dB at 100 uV by the plan's own floor).

@@ -16,6 +16,7 @@ XMC2 gate_p cascode_n drain_n2 VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.
 XMPCB cascode_n gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMNCB cascode_n cascode_n cascode_r VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRCB cascode_r VSS VSS sky130_fd_pr__res_high_po w=1 l=74.8
+* about 5.4 kOhm sets 10 uA a branch with the 4:1 source ratio
 XR1 source_r VSS VSS sky130_fd_pr__res_high_po w=1 l=14.8
 * lvt mirror, 0.125 uA/um at L=4
 XMP1 gate_n gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -43,7 +44,8 @@ XMPS2 NBS gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23
 XMNS NBS NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 m=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCNS NBS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* V_GS/R leg
+* V_GS/R leg: XMA's V_GS across about 59 kOhm, XMB its follower
+* The 2 pF on vgs_drive keeps this local loop from ringing in the start-up and load-step runs.
 XMPA vgs_drive gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMA vgs_drive vgs_node VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMB vgs_mirror vgs_drive vgs_node VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -58,7 +60,7 @@ XMRV NBR vgs_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=93 l=4 nf=1 ad=26.97 a
 XMNR NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 m=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCNR NBR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* VCM
+* VCM: two units (10 uA) through about 67 kOhm, the same I*R drop as a stage's load
 XRCM VDD VCM VSS sky130_fd_pr__res_high_po w=1 l=207
 XMCM VCM NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 m=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCCM VCM VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -71,7 +73,8 @@ XRO replica_drain replica_source VSS sky130_fd_pr__res_high_po w=1 l=59.5
 XMCR VCAS VCAS replica_drain VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPC VCAS gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* VMID, 100 uA PMOS follower
+* VMID: a replica drop and one lvt V_SG, then a 100 uA PMOS follower (ten 40/0.5)
+* whose output resistance moves VMID by 12 to 17 mV for +/-20 uA from R_out
 XRM VDD mid_top VSS sky130_fd_pr__res_high_po w=1 l=204
 XMPR mid_gate mid_gate mid_top mid_top sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMMS mid_gate NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 m=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -8,7 +8,8 @@
 * input coupling, 20 pF and 4 MOhm
 XC0 INP INN IN0P IN0N VCM VSS ac_couple res_l=542
 
-* stages 1 and 2, scaled for noise
+* stages 1 and 2, scaled for noise: 200 uA with W=400 L=1 (0.24 mV sigma), then 90 uA
+* with R_L of 3.4 kOhm so that stage 2 adds little to the input noise
 XS1 IN0P IN0N S1P S1N NBS VDD VSS lim_stage pair_w=400 tails=40 load_w=6 load_l=26.8 cm_w=4 cm_l=32.6
 + cap_w=89.3 cap_l=89.3
 XS2 S1P S1N S2P S2N NBS VDD VSS lim_stage pair_w=180 tails=18 load_w=2 load_l=19.5 cm_w=2 cm_l=36.4

@@ -31,7 +31,8 @@ XRBIAS VDD BIASTOP VSS sky130_fd_pr__res_high_po w=1 l=140
 XMCASBIAS CASGATE CASGATE BIASTOP VDD sky130_fd_pr__pfet_01v8_lvt w=210 l=3 nf=10 ad=60.90 as=60.90 pd=215.80 ps=257.80
 XMCASSINK CASGATE NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* output resistor and C_X
+* output resistor and C_X: 15 kOhm sets the slope, about 2 x R_out x 6 uA a decade, and
+* 51 pF puts the first pole at X so its 910 kHz ripple stays near +/-0.02 V
 XROUT IB VMID VSS sky130_fd_pr__res_high_po w=1 l=45
 XCX1 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX2 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30

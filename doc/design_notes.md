@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from plain
-ngspice runs of the block with bench-side stand-ins unless a `signoff sim` run is named.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from the
+blocks' own ngspice decks with bench-side stand-ins, which are not kept in the project, unless a
+`signoff sim` run is named.
 
 ## Limiting stage
 
