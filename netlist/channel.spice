@@ -10,10 +10,10 @@ XC0 INP INN IN0P IN0N VCM VSS ac_couple res_l=542
 
 * stages 1 and 2, scaled for noise: 200 uA with W=400 L=1 (0.24 mV sigma), then 90 uA
 * with R_L of 3.4 kOhm so that stage 2 adds little to the input noise
-XS1 IN0P IN0N S1P S1N NBS VDD VSS lim_stage pair_w=400 tails=40 load_w=6 load_l=26.8 cm_w=4 cm_l=32.6
-+ cap_w=89.3 cap_l=89.3
-XS2 S1P S1N S2P S2N NBS VDD VSS lim_stage pair_w=180 tails=18 load_w=2 load_l=19.5 cm_w=2 cm_l=36.4
-+ cap_w=59.9 cap_l=59.9
+XS1 IN0P IN0N S1P S1N NBS VDD VSS lim_stage pair_w=400 pair_nf=20 tails=40
++ load_w=5.73 load_l=25.54 cm_w=2.85 cm_l=22.87 cap_w=89.3 cap_l=89.3
+XS2 S1P S1N S2P S2N NBS VDD VSS lim_stage pair_w=180 pair_nf=12 tails=18
++ load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=59.9 cap_l=59.9
 
 * stages 3 to 8, coupled before 3, 5 and 7
 XC3 S2P S2N C3P C3N VCM VSS ac_couple
@@ -38,7 +38,7 @@ XR7 S7P S7N SUM NBR VDD VSS rectifier
 XR8 OUTP OUTN SUM NBR VDD VSS rectifier
 
 * sum cascode, 2 uA/um at the full 72 uA like the replica in the bias cell
-XMC IOUT VCAS SUM VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMC IOUT VCAS SUM VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 
 * wire load: the sum line runs past all nine rectifiers
 CWS SUM VSS 150f
