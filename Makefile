@@ -1,33 +1,59 @@
-# whilog: simulation, plots and sign-off
+# whilog: simulation, layout, plots and sign-off
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := $(shell grep '^name' signoff/sweeps/crossings.toml | cut -d'"' -f2 | paste -sd, -)
+CROSSING_BENCHES ?= stage loops headroom function phase
+JOBS ?= $(shell nproc)
 B ?= function
 C ?= tt
 
-.PHONY: all setup sim bench test check gmid clean
+.PHONY: all setup layout extracted layout-png sim bench test check crossings gmid clean
 
 all: check
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
+# the drawn channel; the GDS is built, never committed
+layout: build/gds/channel.gds
+
+build/gds/channel.gds: layout/channel.py
+	$(PYTHON) layout/channel.py
+
+# Magic's extraction of the channel with its fingers and resistor segments merged, which the
+# whole-circuit benches simulate
+extracted: build/merged/channel.spice
+
+build/merged/channel.spice: build/gds/channel.gds tools/merge_fingers.py netlist/channel.spice
+	signoff extract signoff/channel.toml channel
+	mkdir -p build/merged
+	$(PYTHON) tools/merge_fingers.py build/extracted/channel.spice $@
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/gds/channel.gds doc/channel_layout.png
+
 # the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees.
 # signoff sim exits non-zero on a missed row; the plots still need every level, so a failed run stops there.
-sim: setup
+sim: setup extracted
 	-signoff sim signoff/whilog.toml function --corner tt
 	-signoff sim signoff/whilog.toml phase --corner tt
 	$(PYTHON) tools/plot.py build/signoff/whilog.sim.function/spec/function/tt build/signoff/whilog.sim.phase/spec/phase/tt build/sim
 
-bench:
+bench: extracted
 	signoff sim signoff/whilog.toml $(B) --corner $(C)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the pending list is printed first
-check: test
+check: test extracted
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# each block's shortest bench at the 16 crossings of process, supply, temperature and passives;
+# outside CI, and a missed row does not stop the others
+crossings: extracted
+	-signoff sim signoff/sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid

@@ -1,29 +1,25 @@
 * whilog headroom: smallest V_DS of the stacked devices and the range of node X, B at 3 mV, A at 100 uV and 100 mV
 .include ../netlist/whilog.spice
 .include adc_load.spice
+.include stimulus.spice
 
 .param fif=455k
-.param level={14/fif}
+.param level={24/fif}
 .param ref=3m
 
 * supply and bias current
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
-* A at 100 uV, then at 100 mV; each level lasts 14 IF cycles
+* A at 100 uV, then at 100 mV; each level lasts 24 IF cycles
 BSTEP step 0 V = floor(time/level)
-BAMPA ampa 0 V = v(step) < 1 ? 100u : 100m
+.func amplitude_a(k) {k < 1 ? 100u : 100m}
+BAMPA ampa 0 V = amplitude_a(v(step))
 BAMPB ampb 0 V = ref
 
-* inputs through 1 kOhm a side
-BAP sap 0 V = 0.5*v(ampa)*sin(2*pi*fif*time)
-BAN san 0 V = -0.5*v(ampa)*sin(2*pi*fif*time)
-BBP sbp 0 V = 0.5*v(ampb)*sin(2*pi*fif*time)
-BBN sbn 0 V = -0.5*v(ampb)*sin(2*pi*fif*time)
-RAP sap inap 1k
-RAN san inan 1k
-RBP sbp inbp 1k
-RBN sbn inbn 1k
+* inputs through 1 kOhm a side, each change eased in
+BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - v(step)*level)
+XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 
@@ -51,10 +47,26 @@ save v(xdut.xb.xs4.tail) v(xdut.xb.xs5.tail) v(xdut.xb.xs6.tail) v(xdut.xb.xs7.t
 save v(xdut.xb.s1p) v(xdut.xb.s1n) v(xdut.xb.s2p) v(xdut.xb.s2n) v(xdut.xb.s3p) v(xdut.xb.s3n) v(xdut.xb.s4p)
 save v(xdut.xb.s4n) v(xdut.xb.s5p) v(xdut.xb.s5n) v(xdut.xb.s6p) v(xdut.xb.s6n) v(xdut.xb.s7p) v(xdut.xb.s7n)
 save v(xdut.boutp) v(xdut.boutn) v(xdut.ia) v(xdut.ib) v(xdut.xsub.innera) v(xdut.xsub.innerx) v(xdut.vmid)
+save v(xdut.xa.in0p) v(xdut.xa.in0n) v(xdut.xa.c3p) v(xdut.xa.c3n) v(xdut.xa.c5p) v(xdut.xa.c5n) v(xdut.xa.c7p) v(xdut.xa.c7n) v(xdut.xb.in0p) v(xdut.xb.in0n) v(xdut.xb.c3p) v(xdut.xb.c3n) v(xdut.xb.c5p) v(xdut.xb.c5n) v(xdut.xb.c7p) v(xdut.xb.c7n)
 save v(xdut.xphs.tail) v(xdut.xphs.drain_l1) v(xdut.xphs.drain_l2) v(xdut.xphs.out_p) v(xdut.xphs.out_n)
 
-* two levels of 14 cycles: 61.5 us
-tran 20n 61.5u 0 40n
+* the same nets in the extracted channel, where x1/n is named x1_n
+save v(xdut.xa.xr0_source1) v(xdut.xa.xr0_source2) v(xdut.xa.xr1_source1) v(xdut.xa.xr1_source2)
+save v(xdut.xa.xr2_source1) v(xdut.xa.xr2_source2) v(xdut.xa.xr3_source1) v(xdut.xa.xr3_source2)
+save v(xdut.xa.xr4_source1) v(xdut.xa.xr4_source2) v(xdut.xa.xr5_source1) v(xdut.xa.xr5_source2)
+save v(xdut.xa.xr6_source1) v(xdut.xa.xr6_source2) v(xdut.xa.xr7_source1) v(xdut.xa.xr7_source2)
+save v(xdut.xa.xr8_source1) v(xdut.xa.xr8_source2) v(xdut.xa.xs1_tail) v(xdut.xa.xs2_tail)
+save v(xdut.xa.xs3_tail) v(xdut.xa.xs4_tail) v(xdut.xa.xs5_tail) v(xdut.xa.xs6_tail)
+save v(xdut.xa.xs7_tail) v(xdut.xa.xs8_tail) v(xdut.xb.xr0_source1) v(xdut.xb.xr0_source2)
+save v(xdut.xb.xr1_source1) v(xdut.xb.xr1_source2) v(xdut.xb.xr2_source1) v(xdut.xb.xr2_source2)
+save v(xdut.xb.xr3_source1) v(xdut.xb.xr3_source2) v(xdut.xb.xr4_source1) v(xdut.xb.xr4_source2)
+save v(xdut.xb.xr5_source1) v(xdut.xb.xr5_source2) v(xdut.xb.xr6_source1) v(xdut.xb.xr6_source2)
+save v(xdut.xb.xr7_source1) v(xdut.xb.xr7_source2) v(xdut.xb.xr8_source1) v(xdut.xb.xr8_source2)
+save v(xdut.xb.xs1_tail) v(xdut.xb.xs2_tail) v(xdut.xb.xs3_tail) v(xdut.xb.xs4_tail)
+save v(xdut.xb.xs5_tail) v(xdut.xb.xs6_tail) v(xdut.xb.xs7_tail) v(xdut.xb.xs8_tail)
+
+* two levels of 24 cycles: 105.5 us
+tran 20n 105.3u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata headroom.txt all

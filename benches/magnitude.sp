@@ -1,33 +1,28 @@
 * whilog magnitude: A stepped every 6 dB from 100 uV to 100 mV, B at 3 mV
 .include ../netlist/whilog.spice
 .include adc_load.spice
+.include stimulus.spice
 
 .param fif=455k
-.param level={14/fif}
+.param level={24/fif}
 .param ref=3m
 
-* supply and bias current
+* supply and bias current; ibench is set apart from 10 uA by the row on the slope against IBIAS
+.param ibench=10u
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 10u
+IBIAS vdd ibias {ibench}
 
-* A from 100 uV to 100 mV peak differential in 6 dB steps; each level lasts 14 IF cycles
+* A from 100 uV to 100 mV peak differential in 6 dB steps; each level lasts 24 IF cycles
 BSTEP step 0 V = floor(time/level)
-BAMPA ampa 0 V = v(step) < 1 ? 1e-4 : v(step) < 2 ? 1.99526e-4 : v(step) < 3 ? 3.98107e-4 :
-+ v(step) < 4 ? 7.94328e-4 : v(step) < 5 ? 1.58489e-3 : v(step) < 6 ? 3.16228e-3 : v(step) < 7 ? 6.30957e-3 :
-+ v(step) < 8 ? 1.25893e-2 : v(step) < 9 ? 2.51189e-2 : v(step) < 10 ? 5.01187e-2 : 0.1
+.func amplitude_a(k) {k < 1 ? 1e-4 : k < 2 ? 1.99526e-4 : k < 3 ? 3.98107e-4 : k < 4 ? 7.94328e-4 :
++ k < 5 ? 1.58489e-3 : k < 6 ? 3.16228e-3 : k < 7 ? 6.30957e-3 : k < 8 ? 1.25893e-2 : k < 9 ? 2.51189e-2 :
++ k < 10 ? 5.01187e-2 : 0.1}
+BAMPA ampa 0 V = amplitude_a(v(step))
 BAMPB ampb 0 V = ref
 
-* inputs through 1 kOhm a side
-BAP sap 0 V = 0.5*v(ampa)*sin(2*pi*fif*time)
-BAN san 0 V = -0.5*v(ampa)*sin(2*pi*fif*time)
-BBP sbp 0 V = 0.5*v(ampb)*sin(2*pi*fif*time)
-BBN sbn 0 V = -0.5*v(ampb)*sin(2*pi*fif*time)
-* zero-volt source for the .noise run that follows the transient
-VNZ sap sapn dc 0 ac 1
-RAP sapn inap 1k
-RAN san inan 1k
-RBP sbp inbp 1k
-RBN sbn inbn 1k
+* inputs through 1 kOhm a side, each change eased in
+BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - v(step)*level)
+XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 
@@ -35,16 +30,16 @@ XLOAD vmag vphs vphsn vmid 0 adc_load
 
 .control
 set num_threads=1
-save v(step) v(ampa) v(ampb) v(vmag) v(vmid)
-* eleven levels of 14 cycles: 338.4 us
-tran 20n 338.4u 0 40n
+save v(step) v(ampa) v(ampb) v(vmag) v(vmid) i(vdd)
+* eleven levels of 24 cycles: 580.2 us
+tran 20n 580.1u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata magnitude.txt v(step) v(ampa) v(ampb) v(vmag) v(vmid)
 
 * noise at the stage 6 tap, integrated over the taps' band, for the noise shift of each level
 save all
-noise v(xdut.xa.s6p, xdut.xa.s6n) VNZ dec 20 1k 100meg
+noise v(xdut.xa.s6p, xdut.xa.s6n) v.xstim.vnz dec 20 1k 100meg
 setplot noise2
 print onoise_total > tapnoise.txt
 setplot noise1

@@ -1,29 +1,25 @@
 * whilog offset: channel-to-channel magnitude offset with both inputs at 1 mV
 .include ../netlist/whilog.spice
 .include adc_load.spice
+.include stimulus.spice
 
 .param fif=455k
-.param level={14/fif}
+.param level={24/fif}
 .param ref=3m
 
 * supply and bias current
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
-* both at 1 mV, then A 6 dB either side for the local slope; each level lasts 14 IF cycles
+* both at 1 mV, then A 6 dB either side for the local slope; each level lasts 24 IF cycles
 BSTEP step 0 V = floor(time/level)
-BAMPA ampa 0 V = v(step) < 1 ? 1m : v(step) < 2 ? 1.99526m : 0.501187m
+.func amplitude_a(k) {k < 1 ? 1m : k < 2 ? 1.99526m : 0.501187m}
+BAMPA ampa 0 V = amplitude_a(v(step))
 BAMPB ampb 0 V = 1m
 
-* inputs through 1 kOhm a side
-BAP sap 0 V = 0.5*v(ampa)*sin(2*pi*fif*time)
-BAN san 0 V = -0.5*v(ampa)*sin(2*pi*fif*time)
-BBP sbp 0 V = 0.5*v(ampb)*sin(2*pi*fif*time)
-BBN sbn 0 V = -0.5*v(ampb)*sin(2*pi*fif*time)
-RAP sap inap 1k
-RAN san inan 1k
-RBP sbp inbp 1k
-RBN sbn inbn 1k
+* inputs through 1 kOhm a side, each change eased in
+BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - v(step)*level)
+XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 
@@ -32,8 +28,8 @@ XLOAD vmag vphs vphsn vmid 0 adc_load
 .control
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(vmag) v(vmid)
-* three levels of 14 cycles: 92.3 us
-tran 20n 92.3u 0 40n
+* three levels of 24 cycles: 158.2 us
+tran 20n 158.1u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(step) v(ampa) v(ampb) v(vmag) v(vmid)

@@ -1,9 +1,10 @@
 * whilog phase: VPHS - VPHSN over 20 to 160 degrees, and its shift with unequal inputs
 .include ../netlist/whilog.spice
 .include adc_load.spice
+.include stimulus.spice
 
 .param fif=455k
-.param level={14/fif}
+.param level={32/fif}
 .param ref=3m
 
 * supply and bias current
@@ -13,19 +14,18 @@ IBIAS vdd ibias 10u
 * both at 10 mV, A leading B by 20 to 160 degrees in 20 degree steps; then A at 100 uV and at
 * 100 mV with B at 3 mV, both at 80 degrees, for the reading's shift with magnitude
 BSTEP step 0 V = floor(time/level)
-BPHASE phase 0 V = v(step) < 8 ? 20*(v(step)+1) : 80
-BAMPA ampa 0 V = v(step) < 8 ? 10m : v(step) < 9 ? 100u : 100m
-BAMPB ampb 0 V = v(step) < 8 ? 10m : 3m
+.func phase_a(k) {k < 8 ? 20*(max(k,0)+1) : 80}
+.func amplitude_a(k) {k < 8 ? 10m : k < 9 ? 100u : 100m}
+.func amplitude_b(k) {k < 8 ? 10m : 3m}
+BPHASE phase 0 V = phase_a(v(step))
+BAMPA ampa 0 V = amplitude_a(v(step))
+BAMPB ampb 0 V = amplitude_b(v(step))
 
-* inputs through 1 kOhm a side
-BAP sap 0 V = 0.5*v(ampa)*sin(2*pi*fif*time + v(phase)*pi/180)
-BAN san 0 V = -0.5*v(ampa)*sin(2*pi*fif*time + v(phase)*pi/180)
-BBP sbp 0 V = 0.5*v(ampb)*sin(2*pi*fif*time)
-BBN sbn 0 V = -0.5*v(ampb)*sin(2*pi*fif*time)
-RAP sap inap 1k
-RAN san inan 1k
-RBP sbp inbp 1k
-RBN sbn inbn 1k
+* inputs through 1 kOhm a side, each change eased in
+BDRIVEP drivep 0 V = phase_a(v(step)-1) + (v(phase) - phase_a(v(step)-1))*ease(time - v(step)*level)
+BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - v(step)*level)
+BDRIVEB driveb 0 V = amplitude_b(v(step)-1) + (v(ampb) - amplitude_b(v(step)-1))*ease(time - v(step)*level)
+XSTIM drivea driveb drivep inap inan inbp inbn stimulus
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 
@@ -34,8 +34,8 @@ XLOAD vmag vphs vphsn vmid 0 adc_load
 .control
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(phase) v(vphs) v(vphsn)
-* ten levels of 14 cycles: 307.7 us
-tran 20n 307.6u 0 40n
+* ten levels of 32 cycles: 703.3 us
+tran 10n 703.2u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata phase.txt v(step) v(ampa) v(ampb) v(phase) v(vphs) v(vphsn)

@@ -1,20 +1,15 @@
 whilog start-up from zero, supply and bias current ramped together
 .include ../netlist/whilog.spice
 .include adc_load.spice
+.include stimulus.spice
 
 * supply and bench bias current
 VDD vdd 0 PWL(0 0 10u {vdd})
 IBIAS 0 ibias PWL(0 0 10u 10u)
 
 * inputs at 1 mV peak differential, A and B in phase
-VAP sap 0 SIN(0 0.5m 455k 0 0 0)
-VAN san 0 SIN(0 0.5m 455k 0 0 180)
-VBP sbp 0 SIN(0 0.5m 455k 0 0 0)
-VBN sbn 0 SIN(0 0.5m 455k 0 0 180)
-RAP sap inap 1k
-RAN san inan 1k
-RBP sbp inbp 1k
-RBN sbn inbn 1k
+VAMP amp 0 1m
+XSTIM amp amp 0 inap inan inbp inbn stimulus
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 

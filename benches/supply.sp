@@ -1,8 +1,8 @@
 * whilog supply: current from VDD at mid scale, and with the bias current removed
 .include ../netlist/whilog.spice
 .include adc_load.spice
+.include stimulus.spice
 
-.param fif=455k
 .param ref=3m
 
 * supply; the bias current comes from its own source so that VDD carries the IP alone
@@ -11,14 +11,8 @@ VIB vib 0 {vdd}
 IBIAS vib ibias 10u
 
 * both inputs at 3 mV, in phase
-BAP sap 0 V = 0.5*ref*sin(2*pi*fif*time)
-BAN san 0 V = -0.5*ref*sin(2*pi*fif*time)
-BBP sbp 0 V = 0.5*ref*sin(2*pi*fif*time)
-BBN sbn 0 V = -0.5*ref*sin(2*pi*fif*time)
-RAP sap inap 1k
-RAN san inan 1k
-RBP sbp inbp 1k
-RBN sbn inbn 1k
+VAMP amp 0 {ref}
+XSTIM amp amp 0 inap inan inbp inbn stimulus
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
 

@@ -1,11 +1,12 @@
 """function bench: ratio read after a two-point calibration at the outer levels."""
 import os
 
-from measure.levels import read_levels
+from measure.levels import read_levels, settled, worst_ripple
 from measure.waves import MeasureError, load, main_guard
 
 CALIBRATION_DB = (-20.0, 20.0)
 READ_DB = (-14.0, -7.0, 0.0, 7.0, 14.0)
+SETTLED_DB = 0.05
 
 
 def read_error(levels):
@@ -25,10 +26,13 @@ def read_error(levels):
 
 def measure(folder):
     columns = load(os.path.join(folder, "function.txt"), ["time", "step", "ampa", "ampb", "vmag", "vmid"])
-    worst, slope, readings = read_error(read_levels(columns, "vmag", "vmid"))
+    levels = read_levels(columns, "vmag", "vmid")
+    worst, slope, readings = read_error(levels)
+    slopes = [slope] * len(levels)
+    settled(levels, slopes, SETTLED_DB, "dB")
     for ratio, reading in readings.items():
         print(f"level {ratio:+.0f} dB reads {reading:+.3f} dB")
-    return {"read_error_db": worst, "cal_slope_mv_db": slope * 1e3}
+    return {"read_error_db": worst, "cal_slope_mv_db": slope * 1e3, "ripple_db": worst_ripple(levels, slopes)}
 
 
 if __name__ == "__main__":

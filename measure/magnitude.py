@@ -3,10 +3,11 @@ import os
 
 import numpy as np
 
-from measure.levels import read_levels
+from measure.levels import local_slopes, read_levels, settled, worst_ripple
 from measure.waves import MeasureError, line_fit, load, main_guard
 
 CONFORMANCE_DB = 1.0
+SETTLED_DB = 0.05
 IF_HZ = 455e3
 
 
@@ -70,6 +71,8 @@ def measure(folder):
     means = [level["mean"] for level in levels]
     span, slope, deviation = longest_run(ratios, means)
     all_slope, all_intercept = line_fit(ratios, means)
+    slopes = local_slopes(ratios, means)
+    settled(levels, slopes, SETTLED_DB, "dB")
 
     # the same range with each level moved by its noise shift (A's less B's), since transient devices are silent
     noise = tap_noise_rms(folder)
@@ -79,7 +82,7 @@ def measure(folder):
     for ratio, mean, shift in zip(ratios, means, shifts):
         print(f"level {ratio:+.1f} dB: {mean * 1e3:+.2f} mV, {(mean - all_slope * ratio - all_intercept) / all_slope:+.3f} dB off the whole line, noise shift {shift:+.3f} dB")
     return {"range_db": span, "slope_mv_dec": slope * 20 * 1e3, "conformance_db": deviation,
-            "noise_floor_uv": noise * 1e6, "range_noise_db": noisy_span}
+            "noise_floor_uv": noise * 1e6, "range_noise_db": noisy_span, "ripple_db": worst_ripple(levels, slopes)}
 
 
 if __name__ == "__main__":

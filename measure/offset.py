@@ -1,10 +1,11 @@
 """offset bench: channel-to-channel magnitude offset at equal inputs, in dB of the local slope."""
 import os
 
-from measure.levels import read_levels
+from measure.levels import read_levels, settled
 from measure.waves import MeasureError, load, main_guard
 
 STEP_DB = 6.0
+SETTLED_DB = 0.05
 
 
 def offset(levels):
@@ -21,7 +22,9 @@ def offset(levels):
 
 def measure(folder):
     columns = load(os.path.join(folder, "offset.txt"), ["time", "step", "ampa", "ampb", "vmag", "vmid"])
-    value, slope = offset(read_levels(columns, "vmag", "vmid"))
+    levels = read_levels(columns, "vmag", "vmid")
+    value, slope = offset(levels)
+    settled(levels, [slope] * len(levels), SETTLED_DB, "dB")
     return {"offset_db": value, "local_slope_mv_db": slope * 1e3}
 
 

@@ -69,11 +69,6 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(v, t) / (stop - start))
 
 
-def cycle_mean(time, value, stop, cycles, period=PERIOD):
-    """Mean over the last whole cycles before stop."""
-    return window_mean(time, value, stop - cycles * period, stop)
-
-
 def line_fit(x, y):
     """Least-squares line y = slope * x + intercept."""
     x = np.asarray(x, dtype=float)

@@ -40,7 +40,4 @@ XR8 OUTP OUTN SUM NBR VDD VSS rectifier
 * sum cascode, 2 uA/um at the full 72 uA like the replica in the bias cell
 XMC IOUT VCAS SUM VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 
-* wire load: the sum line runs past all nine rectifiers
-CWS SUM VSS 150f
-
 .ends channel

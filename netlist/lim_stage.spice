@@ -31,9 +31,4 @@ XRC VDD TOP VSS sky130_fd_pr__res_high_po w={cm_w} l={cm_l}
 
 * band limit
 XCL OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l}
-
-* wire load
-CWP OUTP VSS 20f
-* wire load
-CWN OUTN VSS 20f
 .ends lim_stage

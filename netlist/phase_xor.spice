@@ -3,7 +3,7 @@
 .subckt phase_xor AP AN BP BN VPHS VPHSN NBS VDD VSS
 
 * upper quad bias, VDD - 0.3 V: one 5 uA unit through 60 kOhm
-XRB VDD bias_upper VSS sky130_fd_pr__res_high_po w=1 l=182.5
+XRB VDD bias_upper VSS sky130_fd_pr__res_high_po w=1.41 l=257.84
 XMB bias_upper NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCB bias_upper VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -17,7 +17,7 @@ XRAN bias_upper gate_an VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271
 * 1 uA/um at L=0.5 when balanced, fully steered by 300 mV peak
 XML1 drain_l1 BP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XML2 drain_l2 BN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMT tail NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 m=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMT tail NBS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=52.64 ps=65.8
 
 * upper quad, sized as the lower pair and steered fully by the coupled 300 mV
 XMU1 out_p gate_ap drain_l1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -25,16 +25,21 @@ XMU2 out_n gate_an drain_l1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 a
 XMU3 out_n gate_ap drain_l2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMU4 out_p gate_an drain_l2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* loads, 12 kOhm and 30 pF: about 5 mV a degree differential from the 40 uA tail
-XRLP VDD out_p VSS sky130_fd_pr__res_high_po w=1 l=34.8
-XRLN VDD out_n VSS sky130_fd_pr__res_high_po w=1 l=34.8
-XCLP out_p VDD sky130_fd_pr__cap_mim_m3_1 w=122 l=122
-XCLN out_n VDD sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+* loads, 12 kOhm: about 5 mV a degree differential from the 40 uA tail
+* The load capacitor sits across the outputs, because the tail holds their sum steady and only the
+* difference carries the 910 kHz product; 15 pF across gives the 442 kHz of 30 pF to VDD on each side.
+XRLP VDD out_p VSS sky130_fd_pr__res_high_po w=1.41 l=49.52
+XRLN VDD out_n VSS sky130_fd_pr__res_high_po w=1.41 l=49.52
+XCL out_p out_n sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 
-* output filters, 50 kOhm and 10 pF, settling to 0.1 degree in about 6 us
-XRFP out_p VPHS VSS sky130_fd_pr__res_high_po w=1 l=151.8
-XRFN out_n VPHSN VSS sky130_fd_pr__res_high_po w=1 l=151.8
-XCFP VPHS VDD sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XCFN VPHSN VDD sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+* output filters for a single ADC sample: the XOR's 910 kHz square wave falls to about 2 mV
+* peak to peak (0.4 degree), and a 20 degree step settles to 0.2 % in about 25 us. The second
+* section is four times the impedance of the first so that it hardly loads it.
+XRF1P out_p filter_p VSS sky130_fd_pr__res_high_po w=0.69 l=62.49
+XRF1N out_n filter_n VSS sky130_fd_pr__res_high_po w=0.69 l=62.49
+XCF1 filter_p filter_n sky130_fd_pr__cap_mim_m3_1 w=117 l=117
+XRF2P filter_p VPHS VSS sky130_fd_pr__res_high_po w=0.35 l=249.92
+XRF2N filter_n VPHSN VSS sky130_fd_pr__res_high_po w=0.35 l=249.92
+XCF2 VPHS VPHSN sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 .ends phase_xor

@@ -27,47 +27,24 @@ XMCASOUT4 IB CASGATE INNERX VDD sky130_fd_pr__pfet_01v8_lvt w=750 l=3 nf=10 ad=2
 * cascode gate bias
 * The replica runs at the cascodes' density for 72 uA, so the main V_SD is the 0.23 V drop
 * on XRBIAS at full scale and a little more at lower current, at every corner.
-XRBIAS VDD BIASTOP VSS sky130_fd_pr__res_high_po w=1 l=140
+XRBIAS VDD BIASTOP VSS sky130_fd_pr__res_high_po w=1.41 l=197.9
 XMCASBIAS CASGATE CASGATE BIASTOP VDD sky130_fd_pr__pfet_01v8_lvt w=210 l=3 nf=10 ad=60.90 as=60.90 pd=215.80 ps=257.80
 XMCASSINK CASGATE NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* output resistor and C_X: 15 kOhm sets the slope, about 2 x R_out x 6 uA a decade, and
-* 51 pF puts the first pole at X so its 910 kHz ripple stays near +/-0.02 V
-XROUT IB VMID VSS sky130_fd_pr__res_high_po w=1 l=45
-XCX1 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX2 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX3 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX4 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX5 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX6 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX7 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX8 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX9 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX10 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX11 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX12 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX13 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX14 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX15 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX16 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX17 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX18 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX19 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX20 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX21 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX22 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX23 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX24 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX25 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX26 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX27 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX28 IB VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* output resistor and C_X: R_out sets the slope, about 2 x R_out x 6 uA a decade, and
+* 100 pF puts the first pole at X (106 kHz) so its 910 kHz ripple stays near +/-0.01 V.
+* C_X returns to VSS, because the rectifiers' ripple current returned into VMID moved it by
+* 26 mV peak to peak. It is two MIM layers stacked, so it takes the area of 50 pF.
+XROUT IB VMID VSS sky130_fd_pr__res_high_po w=2.85 l=124.71
+XCX1 IB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
+XCX2 IB VSS sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=28
 
-* output filter
-* R_f stays at 30 kOhm because the 10 MOhm ADC load to VMID costs (R_out + R_f) / 10 MOhm of gain.
-XRF IB VMAG VSS sky130_fd_pr__res_high_po w=1 l=90
-XCF1 VMAG VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCF2 VMAG VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCF3 VMAG VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* output filter, two 60 kOhm / 20 pF sections (133 kHz each), so that the 910 kHz ripple at X
+* falls by about 50 and a single ADC sample reads within 0.2 dB; they settle to 0.05 dB in about 12 us.
+* The 10 MOhm ADC load to VMID costs (R_out + 2 R_f) / 10 MOhm, 1.35 %, of the slope.
+XRF1 IB FILTER VSS sky130_fd_pr__res_high_po w=1.41 l=258.92
+XCF1 FILTER VMID sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XRF2 FILTER VMAG VSS sky130_fd_pr__res_high_po w=1.41 l=258.92
+XCF2 VMAG VMID sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 
 .ends subtractor

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from measure import function, magnitude, noise, offset, phase, waves
+from measure import function, headroom, levels, magnitude, noise, offset, phase, waves
 from measure.waves import MeasureError
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -17,16 +17,88 @@ def bench_folder(tmp_path, case, name):
 
 # waveform reading
 
-def test_cycle_mean_removes_ripple():
+def test_window_mean_removes_ripple():
     time = np.linspace(0, 10 * waves.PERIOD, 2001)
     value = 0.25 + 0.1 * np.sin(2 * np.pi * 455e3 * time) + 0.05 * np.sin(4 * np.pi * 455e3 * time)
-    assert waves.cycle_mean(time, value, time[-1], 6) == pytest.approx(0.25, abs=1e-5)
+    assert waves.window_mean(time, value, time[-1] - 6 * waves.PERIOD, time[-1]) == pytest.approx(0.25, abs=1e-5)
 
 
 def test_window_outside_data_fails():
     time = np.linspace(0, waves.PERIOD, 11)
     with pytest.raises(MeasureError):
-        waves.cycle_mean(time, time, time[-1], 6)
+        waves.window_mean(time, time, time[-1] - 6 * waves.PERIOD, time[-1])
+
+
+# levels read in quarters
+
+def stepped_columns(values, cycles=20, points=40):
+    """One level a value; each value is a function of the time since the level began."""
+    period = waves.PERIOD
+    time, step, output = [], [], []
+    for index, value in enumerate(values):
+        for point in range(cycles * points):
+            since = point * period / points
+            time.append(index * cycles * period + since)
+            step.append(index)
+            output.append(value(since))
+    count = len(time)
+    return {"time": np.array(time), "step": np.array(step, dtype=float), "ampa": np.full(count, 1e-3),
+            "ampb": np.full(count, 1e-3), "out": np.array(output), "ref": np.zeros(count)}
+
+
+def test_levels_read_last_quarter_and_ripple():
+    ripple = lambda since: 0.3 + 0.01 * np.sin(4 * np.pi * 455e3 * since)
+    drift = lambda since: 0.1 + 0.02 * np.exp(-since / 5e-6)
+    read = levels.read_levels(stepped_columns([ripple, drift]), "out", "ref")
+    assert read[0]["mean"] == pytest.approx(0.3, abs=1e-5)
+    assert read[0]["ripple"] == pytest.approx(0.02, rel=2e-3)
+    # the drift's last quarter is the five cycles before the level ends, its third the five before those
+    end = 20 * waves.PERIOD - waves.PERIOD / 40
+    quarter = 5 * waves.PERIOD
+    expected = 0.1 + 0.02 * 5e-6 / quarter * (np.exp(-(end - quarter) / 5e-6) - np.exp(-end / 5e-6))
+    assert read[1]["mean"] == pytest.approx(expected, rel=1e-6)
+    assert read[1]["third"] > read[1]["mean"]
+
+
+def test_unsettled_level_is_refused():
+    slow = lambda since: 0.1 + 0.02 * np.exp(-since / 20e-6)
+    read = levels.read_levels(stepped_columns([slow]), "out", "ref")
+    # at 0.01 V/dB the last two quarters differ by 0.217 dB
+    with pytest.raises(MeasureError):
+        levels.settled(read, [0.01], 0.2, "dB")
+    levels.settled(read, [0.01], 0.25, "dB")
+
+
+def test_short_level_is_refused():
+    with pytest.raises(MeasureError):
+        levels.read_levels(stepped_columns([lambda since: 0.1], cycles=7), "out", "ref")
+
+
+@pytest.mark.parametrize("ripples, worst", [((0.002, 0.004), 0.4), ((0.004, 0.002), 0.4)])
+def test_worst_ripple_either_order(ripples, worst):
+    read = [{"ripple": ripple} for ripple in ripples]
+    assert levels.worst_ripple(read, [0.01, -0.01]) == pytest.approx(worst)
+
+
+def test_local_slopes_of_a_bend():
+    assert list(levels.local_slopes([0, 1, 2], [0, 1, 3])) == pytest.approx([1.0, 1.5, 2.0])
+
+
+# headroom
+
+def test_pair_share_known_answers():
+    # balanced: the whole bias; 100 mV below a 7 times wider partner at gm/ID 23: 8 / (1 + 7 e^2.3) = 0.1130
+    assert headroom.pair_share(0.0, 0.0, 7, 23.0) == pytest.approx(1.0)
+    assert headroom.pair_share(-0.1, 0.0, 7, 23.0) == pytest.approx(0.1130, abs=1e-4)
+    # 100 mV above an equal partner at gm/ID 21: 2 / (1 + e^-2.1)
+    assert headroom.pair_share(0.1, 0.0, 1, 21.0) == pytest.approx(1.7818, abs=1e-4)
+
+
+def test_tap_inputs_follow_the_channel():
+    assert headroom.tap_input("a", 0, "p") == "xdut.xa.in0p"
+    assert headroom.tap_input("a", 2, "n") == "xdut.xa.c3n"
+    assert headroom.tap_input("b", 7, "p") == "xdut.xb.s7p"
+    assert headroom.tap_input("b", 8, "n") == "xdut.boutn"
 
 
 def test_missing_file_fails(tmp_path):
@@ -51,6 +123,8 @@ def test_function_case_reads_half_db(tmp_path):
     figures = function.measure(bench_folder(tmp_path, "function_half_db.txt", "function"))
     assert figures["read_error_db"] == pytest.approx(0.5, abs=1e-3)
     assert figures["cal_slope_mv_db"] == pytest.approx(8.75, rel=1e-3)
+    # 20 mV peak to peak over 8.75 mV/dB
+    assert figures["ripple_db"] == pytest.approx(2.286, rel=2e-3)
 
 
 @pytest.mark.parametrize("errors, worst", [({-14: 0.3, 7: -0.6}, 0.6), ({-14: -0.6, 7: 0.3}, 0.6)])
@@ -125,6 +199,8 @@ def test_phase_case(tmp_path):
     assert figures["error_deg"] == pytest.approx(1.5, abs=1e-3)
     assert figures["slope_mv_deg"] == pytest.approx(5.0, rel=1e-3)
     assert figures["shift_deg"] == pytest.approx(2.0, abs=1e-3)
+    # 20 mV peak to peak over the flattest local slope, 5 mV/degree x 17/20 at 20 degrees
+    assert figures["ripple_deg"] == pytest.approx(4.706, abs=1e-3)
 
 
 def test_phase_shift_signs_and_order():
@@ -184,3 +260,10 @@ def test_input_bias_constants_match_netlist():
     coupling = open(os.path.join(root, "netlist", "ac_couple.spice")).read()
     assert f"ac_couple res_l={noise.INPUT_BIAS_L:g}" in channel
     assert f"cap_w={noise.INPUT_CAP_W:g} cap_l={noise.INPUT_CAP_L:g} res_w={noise.INPUT_BIAS_W:g}" in coupling
+
+
+def test_flattened_names_of_the_extracted_channel():
+    assert headroom.flattened("xdut.xa.xr0.source1") == "xdut.xa.xr0_source1"
+    assert headroom.flattened("xdut.xb.xs3.tail") == "xdut.xb.xs3_tail"
+    assert headroom.flattened("xdut.xa.sum") == "xdut.xa.sum"
+    assert headroom.flattened("xdut.xsub.innerx") == "xdut.xsub.innerx"
