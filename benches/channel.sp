@@ -21,6 +21,10 @@ RSN driven INN 1k
 
 XCH INP INN OUTP OUTN IOUT NBS NBR VCM VCAS VDD VSS channel
 
+* the subtractor's R_out, to turn the current's slope into the slope of VMAG it gives
+XROUT ROUT 0 0 sky130_fd_pr__res_high_po w=2.85 l=124.71
+VROUT ROUT 0 1
+
 * sum current into an lvt diode like the subtractor's mirror input; VSENSE reads it
 XMLOAD LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1500 l=12 nf=15
 + ad=217.5 as=246.5 pd=1508.7 ps=1709.86
@@ -28,7 +32,7 @@ VSENSE LOAD IOUT 0
 
 .control
 set num_threads=1
-save i(vsense) v(step)
+save i(vsense) i(vrout) v(step)
 tran 20n 211u 0 40n
 
 * mean over the last 8 cycles of each level, which lasts 24/455k s
@@ -50,7 +54,12 @@ meas tran i_100m avg i(vsense) from=$&s4 to=$&t4
 let slope_ua_dec = 1e6*(-1.5*i_100u - 0.5*i_1m + 0.5*i_10m + 1.5*i_100m)/5
 let sum_100u_ua = 1e6*i_100u
 let sum_100m_ua = 1e6*i_100m
+meas tran i_rout avg i(vrout) from=$&s1 to=$&t1
+let rout_kohm = -1e-3/i_rout
+let slope_mv_dec = slope_ua_dec*rout_kohm
 print slope_ua_dec
+print rout_kohm
+print slope_mv_dec
 print sum_100u_ua
 print sum_100m_ua
 .endc

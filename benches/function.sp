@@ -12,14 +12,15 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
 * stepped amplitude of A, peak differential; each level lasts 24 IF cycles
-BSTEP step 0 V = floor(time/level)
+* a lead-in level (step -1) lets the circuit start before the first measured level
+BSTEP step 0 V = floor(time/level) - 1
 .func amplitude_a(k) {k < 1 ? ref*0.1 : k < 2 ? ref*0.19953 : k < 3 ? ref*0.44668 : k < 4 ? ref :
 + k < 5 ? ref*2.23872 : k < 6 ? ref*5.01187 : ref*10}
 BAMPA ampa 0 V = amplitude_a(v(step))
 BAMPB ampb 0 V = ref
 
 * inputs through 1 kOhm a side, each change eased in
-BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - v(step)*level)
+BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - (v(step)+1)*level)
 XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
@@ -29,8 +30,8 @@ XLOAD vmag vphs vphsn vmid 0 adc_load
 .control
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(vmag) v(vmid)
-* seven levels of 24 cycles: 369.2 us
-tran 20n 369.1u 0 40n
+* seven levels and the lead-in, 24 cycles each: 422.0 us
+tran 20n 421.8u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(step) v(ampa) v(ampb) v(vmag) v(vmid)

@@ -12,13 +12,14 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
 * A at 100 uV, then at 100 mV; each level lasts 24 IF cycles
-BSTEP step 0 V = floor(time/level)
+* a lead-in level (step -1) lets the circuit start before the first measured level
+BSTEP step 0 V = floor(time/level) - 1
 .func amplitude_a(k) {k < 1 ? 100u : 100m}
 BAMPA ampa 0 V = amplitude_a(v(step))
 BAMPB ampb 0 V = ref
 
 * inputs through 1 kOhm a side, each change eased in
-BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - v(step)*level)
+BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - (v(step)+1)*level)
 XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
@@ -65,8 +66,8 @@ save v(xdut.xb.xr7_source1) v(xdut.xb.xr7_source2) v(xdut.xb.xr8_source1) v(xdut
 save v(xdut.xb.xs1_tail) v(xdut.xb.xs2_tail) v(xdut.xb.xs3_tail) v(xdut.xb.xs4_tail)
 save v(xdut.xb.xs5_tail) v(xdut.xb.xs6_tail) v(xdut.xb.xs7_tail) v(xdut.xb.xs8_tail)
 
-* two levels of 24 cycles: 105.5 us
-tran 20n 105.3u 0 40n
+* two levels and the lead-in, 24 cycles each: 158.2 us
+tran 20n 158.1u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata headroom.txt all

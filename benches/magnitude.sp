@@ -13,7 +13,8 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias {ibench}
 
 * A from 100 uV to 100 mV peak differential in 6 dB steps; each level lasts 24 IF cycles
-BSTEP step 0 V = floor(time/level)
+* a lead-in level (step -1) lets the circuit start before the first measured level
+BSTEP step 0 V = floor(time/level) - 1
 .func amplitude_a(k) {k < 1 ? 1e-4 : k < 2 ? 1.99526e-4 : k < 3 ? 3.98107e-4 : k < 4 ? 7.94328e-4 :
 + k < 5 ? 1.58489e-3 : k < 6 ? 3.16228e-3 : k < 7 ? 6.30957e-3 : k < 8 ? 1.25893e-2 : k < 9 ? 2.51189e-2 :
 + k < 10 ? 5.01187e-2 : 0.1}
@@ -21,7 +22,7 @@ BAMPA ampa 0 V = amplitude_a(v(step))
 BAMPB ampb 0 V = ref
 
 * inputs through 1 kOhm a side, each change eased in
-BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - v(step)*level)
+BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - (v(step)+1)*level)
 XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
@@ -31,8 +32,8 @@ XLOAD vmag vphs vphsn vmid 0 adc_load
 .control
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(vmag) v(vmid) i(vdd)
-* eleven levels of 24 cycles: 580.2 us
-tran 20n 580.1u 0 40n
+* eleven levels and the lead-in, 24 cycles each: 633.0 us
+tran 20n 632.8u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata magnitude.txt v(step) v(ampa) v(ampb) v(vmag) v(vmid)

@@ -8,11 +8,11 @@ import gdstk
 # device sizes, as in netlist/*.spice (um)
 STAGES = [
     dict(pair_w=400, pair_l=1, pair_nf=20, tails=40, load=(5.73, 25.54), cm=(2.85, 22.87), cap=89.3),
-    dict(pair_w=180, pair_l=1, pair_nf=12, tails=18, load=(2.85, 28.29), cm=(1.41, 25.32), cap=59.9),
+    dict(pair_w=190, pair_l=1, pair_nf=12, tails=18, load=(2.85, 28.29), cm=(1.41, 25.32), cap=59.9),
 ] + [dict(pair_w=60, pair_l=1, pair_nf=4, tails=6, load=(1.41, 42.75), cm=(0.69, 37.76), cap=30.7)] * 6
 STAGE_TAIL_W, STAGE_TAIL_L = 6, 2
 RECT_BIG_W, RECT_BIG_NF, RECT_SMALL_W, RECT_SMALL_NF, RECT_L = 189, 7, 27, 1, 2
-RECT_TAIL_W, RECT_TAIL_L, RECT_TAIL_UNITS = 6, 2, 2
+RECT_TAIL_W, RECT_TAIL_L, RECT_TAIL_UNITS = 18, 6, 2
 COUPLE_CAP, COUPLE_RES_W, COUPLE_RES_L, INPUT_RES_L = 99.85, 0.35, 135.6, 542
 CASCODE_W, CASCODE_L, CASCODE_NF = 36, 0.5, 2
 

@@ -10,9 +10,12 @@ LEAST_QUARTER_CYCLES = 2
 
 
 def level_spans(columns):
-    """(start, end, quarter) of each level; a quarter is a whole number of IF cycles, at least two."""
+    """(start, end, quarter) of each level; a quarter is a whole number of IF cycles, at least two.
+    Levels whose step is negative lead in to the first measured one and are not read."""
     spans = []
-    for start, end, _ in segments(columns["time"], columns["step"]):
+    for start, end, step in segments(columns["time"], columns["step"]):
+        if step < 0:
+            continue
         cycles = int(round((end - start) / PERIOD))
         quarter = cycles // QUARTERS
         if quarter < LEAST_QUARTER_CYCLES:

@@ -12,7 +12,7 @@ XC0 INP INN IN0P IN0N VCM VSS ac_couple res_l=542
 * with R_L of 3.4 kOhm so that stage 2 adds little to the input noise
 XS1 IN0P IN0N S1P S1N NBS VDD VSS lim_stage pair_w=400 pair_nf=20 tails=40
 + load_w=5.73 load_l=25.54 cm_w=2.85 cm_l=22.87 cap_w=89.3 cap_l=89.3
-XS2 S1P S1N S2P S2N NBS VDD VSS lim_stage pair_w=180 pair_nf=12 tails=18
+XS2 S1P S1N S2P S2N NBS VDD VSS lim_stage pair_w=190 pair_nf=12 tails=18
 + load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=59.9 cap_l=59.9
 
 * stages 3 to 8, coupled before 3, 5 and 7

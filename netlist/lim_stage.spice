@@ -7,8 +7,9 @@
 * res_high_po: R = 345.8/(w+0.155) + 325*(l+0.247)/w, kit widths only.
 * Stage 1 (200 uA, R_L 1.52 kOhm, W=400 for 0.24 mV):
 *   pair_w=400 pair_nf=20 tails=40 load_w=5.73 load_l=25.54 cm_w=2.85 cm_l=22.87 cap_w=89.3 cap_l=89.3
-* Stage 2 (90 uA, R_L 3.37 kOhm, W=180 for 0.35 mV):
-*   pair_w=180 pair_nf=12 tails=18 load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=59.9 cap_l=59.9
+* Stage 2 (90 uA, R_L 3.37 kOhm, W=190 for 0.35 mV; 10 um more than the density match, for 0.08 dB
+* more gain, because stage 2 read 9.74 dB at ff, 1.7 V, 85 C, res high):
+*   pair_w=190 pair_nf=12 tails=18 load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=59.9 cap_l=59.9
 .subckt lim_stage INP INN OUTP OUTN NBS VDD VSS
 + pair_w=60 pair_l=1 pair_nf=4 tails=6
 + load_w=1.41 load_l=42.75 cm_w=0.69 cm_l=37.76

@@ -13,11 +13,11 @@ XMSMALLN OUT INN SOURCE1 VSS sky130_fd_pr__nfet_01v8 w=27 l=2 nf=1 ad=7.83 as=7.
 XMBIGN VDD INN SOURCE2 VSS sky130_fd_pr__nfet_01v8 w=189 l=2 nf=7 ad=54.81 as=54.81 pd=220.4 ps=220.4
 XMSMALLP OUT INP SOURCE2 VSS sky130_fd_pr__nfet_01v8 w=27 l=2 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
-* tails, two 4 uA units a pair
-* gm/ID 16 at L=2 (0.67 uA/um), V_DS,sat about 0.12 V
-XMTAIL1A SOURCE1 NBR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMTAIL1B SOURCE1 NBR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMTAIL2A SOURCE2 NBR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMTAIL2B SOURCE2 NBR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tails, two 4 uA units a pair, each unit 18/6 like the NBR reference
+* A tap in limiting passes nearly its whole tail current to OUT, so the tails set most of the channel
+* offset. L=6 holds a pair's tail to 0.36 % current sigma at gm/ID 16 (V_DS,sat 0.11 V at typical).
+* The NBR reference must use the same 18/6 unit: an L=2 reference sets 41 % more current here.
+XMTAIL1 SOURCE1 NBR VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=6 nf=2 ad=5.22 as=10.44 pd=37.16 ps=74.32
+XMTAIL2 SOURCE2 NBR VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=6 nf=2 ad=5.22 as=10.44 pd=37.16 ps=74.32
 
 .ends rectifier

@@ -31,7 +31,7 @@ def test_window_outside_data_fails():
 
 # levels read in quarters
 
-def stepped_columns(values, cycles=20, points=40):
+def stepped_columns(values, cycles=20, points=40, first_step=0):
     """One level a value; each value is a function of the time since the level began."""
     period = waves.PERIOD
     time, step, output = [], [], []
@@ -39,7 +39,7 @@ def stepped_columns(values, cycles=20, points=40):
         for point in range(cycles * points):
             since = point * period / points
             time.append(index * cycles * period + since)
-            step.append(index)
+            step.append(index + first_step)
             output.append(value(since))
     count = len(time)
     return {"time": np.array(time), "step": np.array(step, dtype=float), "ampa": np.full(count, 1e-3),
@@ -67,6 +67,12 @@ def test_unsettled_level_is_refused():
     with pytest.raises(MeasureError):
         levels.settled(read, [0.01], 0.2, "dB")
     levels.settled(read, [0.01], 0.25, "dB")
+
+
+def test_lead_in_level_is_not_read():
+    read = levels.read_levels(stepped_columns([lambda since: 0.5, lambda since: 0.2], first_step=-1), "out", "ref")
+    assert len(read) == 1
+    assert read[0]["mean"] == pytest.approx(0.2)
 
 
 def test_short_level_is_refused():

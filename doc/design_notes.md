@@ -70,17 +70,51 @@ injector and a second clamp on the leg's drive node.
 +/-20 uA that R_out returns. Fix: VMID from a replica of the stages' I x R drop, buffered by a PMOS follower
 with 100 uA above it.
 
+## Outputs and benches
+
+**A single ADC sample read up to 14 degrees and 1.8 dB off.** The benches averaged the last cycles of each
+level, so the 910 kHz ripple of VMAG - VMID (13 to 34 mV peak to peak) and of VPHS - VPHSN (about 140 mV near
+90 degrees) never showed in a row. Fix: two more RC sections on each output and own rows on the ripple of one
+sample (0.2 dB and 1 degree peak to peak), read over the local slope in the last quarter of every level.
+
+**VMID carried the rectifiers' ripple.** With C_X from X to VMID, the ripple current of both sums returned
+into the VMID follower, which moved by 26 mV peak to peak (`signoff sim ... magnitude --corner tt` with the
+first filter), and VMAG - VMID read 0.30 dB of ripple although VMAG itself was quiet. Fix: C_X returns to VSS
+and only the small filter capacitors return to VMID. VMAG ripple fell to 0.087 dB and VMID's to 3 mV.
+
+**Phase levels did not settle.** The first phase filter (two 50 kOhm sections with 20 pF across) needed
+about 45 us to settle to 0.1 degree, and a level whose last two quarters differ is now refused. Fix: a
+30 kOhm / 27.5 pF section followed by a 250 kOhm / 4 pF one, which settles to 0.2 % in about 25 us with a
+smaller ripple, and phase levels of 32 IF cycles.
+
+**Wander of 1 mV in the phase reading.** With a 40 ns largest time step, VPHS - VPHSN wandered by about
++/-1 mV (0.2 degree) at 180 kHz even when settled. It is integration error at the XOR's sharp edges, not the
+circuit: with 10 ns the last two quarters agree within 0.01 mV. The phase bench runs at 10 ns.
+
+**Input steps upset the couplings.** A hard step of amplitude or phase puts a jump into the source sine,
+which the 80 us input coupling turns into a slow offset at stage 1 (1 to 2 degrees at 10 mV, and far more
+at 100 uV). Fix in the stimulus: each change is eased in over four IF cycles, so that it stays in sidebands
+near 455 kHz.
+
+**Extracted channel five times slower.** Magic writes one device a finger and one resistor a segment, and
+the kit's res_xhigh_po is a behavioural element, so the function bench took 3.6 minutes against 56 s on the
+schematic. Fix: tools/merge_fingers.py merges parallel fingers and series segments of the extracted netlist
+(the capacitors stay), which the whole-circuit configuration simulates; it runs faster than the schematic.
+
 ## Whole circuit
 
 **Last level cut to a stub.** The first stepped benches ran to exactly seven levels, so the level counter
 stepped once more at the final time point and left a level of one sample, which the measurement refused.
 Fix: each transient ends 0.1 us before the last level would.
 
-**Rectifier sources rise above the sum node.** At ss_cold the headroom bench reads -0.024 V of V_DS on a
+**Rectifier sources rise above the sum node.** At ss_cold the headroom bench read -0.024 V of V_DS on a
 rectifier small device (`signoff sim ... headroom --corner ss_cold`). Cause: with 300 mV of clipped signal a
 pair's common source follows its higher gate and rises by about 0.15 V, while VCAS holds the sum node only
-about 0.2 V above the quiescent source. The device is off at that moment, and the function rows still hold
-at every corner, but the row is open.
+about 0.2 V above the quiescent source. The device is off at that moment: in a schematic run at ss_cold with
+its drain current saved, the small devices of taps 5, 7 and 8 reach -0.006 to -0.007 V while they carry
+0.06 to 0.07 nA, against 0.8 to 3 uA in the 100 uV level. The headroom figure now counts a switching device
+only while it carries at least 10 % of its bias, judged from its gate against its partner's with the pair's
+gm/ID, because device currents cannot be probed in the extracted channel.
 
 **Node X above the mirror's compliance at ss_cold.** X reached 1.412 V (limit VDD - 0.35 V = 1.35 V) with A
 at 100 mV, because VMID sits at 1.109 V there instead of VDD - 0.7 V. Open.
