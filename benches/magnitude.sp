@@ -4,7 +4,7 @@
 .include stimulus.spice
 
 .param fif=455k
-.param level={24/fif}
+.param level={32/fif}
 .param ref=3m
 
 * supply and bias current; ibench is set apart from 10 uA by the row on the slope against IBIAS
@@ -12,7 +12,7 @@
 VDD vdd 0 {vdd}
 IBIAS vdd ibias {ibench}
 
-* A from 100 uV to 100 mV peak differential in 6 dB steps; each level lasts 24 IF cycles
+* A from 100 uV to 100 mV peak differential in 6 dB steps; each level lasts 32 IF cycles
 * a lead-in level (step -1) lets the circuit start before the first measured level
 BSTEP step 0 V = floor(time/level) - 1
 .func amplitude_a(k) {k < 1 ? 1e-4 : k < 2 ? 1.99526e-4 : k < 3 ? 3.98107e-4 : k < 4 ? 7.94328e-4 :
@@ -32,8 +32,8 @@ XLOAD vmag vphs vphsn vmid 0 adc_load
 .control
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(vmag) v(vmid) i(vdd)
-* eleven levels and the lead-in, 24 cycles each: 633.0 us
-tran 20n 632.8u 0 40n
+* eleven levels and the lead-in, 32 cycles each: 844.0 us
+tran 20n 843.8u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata magnitude.txt v(step) v(ampa) v(ampb) v(vmag) v(vmid)

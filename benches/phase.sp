@@ -4,7 +4,7 @@
 .include stimulus.spice
 
 .param fif=455k
-.param level={32/fif}
+.param level={40/fif}
 .param ref=3m
 
 * supply and bias current
@@ -35,8 +35,8 @@ XLOAD vmag vphs vphsn vmid 0 adc_load
 .control
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(phase) v(vphs) v(vphsn)
-* ten levels and the lead-in, 32 cycles each: 773.6 us
-tran 10n 773.5u 0 10n
+* ten levels and the lead-in, 40 cycles each: 967.0 us
+tran 10n 966.9u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata phase.txt v(step) v(ampa) v(ampb) v(phase) v(vphs) v(vphsn)

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before the first netlist by reading and hand calculation, and the
-findings below were fixed in it. A later reading of the plan added R1 and R2. The last
-column names the row that covers each case. Every row named ran in the sign-off run at
-commit 6ea9dd3 (``signoff run signoff/whilog.toml``), whose figures are in the README's
-table of results; a row marked open missed its limit there and is in ``signoff/pending``.
+findings below were fixed in it. A later reading of the plan added R1 and R2, and a review
+of the first landed circuit (its netlists read, its benches run at the locked corners and
+at four crossings) added F1 to F6 and C1. The last column names the row that covers each
+case. D1 to R2 ran in the sign-off run at commit 6ea9dd3; F1 to C1 ran in the runs that
+the README's table of results names. A row marked open missed its limit there and is in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +111,55 @@ table of results; a row marked open missed its limit there and is in ``signoff/p
        the gain at 455 kHz, raises each level's reading by 10 log10(1 + 2 sigma^2 / A^2) and
        takes the range again.
      - ``range_noise`` row at every corner
+   * - F1
+     - Every bench averaged half a level, so VPHS - VPHSN carried about 140 mV peak to
+       peak at 910 kHz near 90 degrees (+/-14 degrees) and VMAG - VMID 13 to 34 mV (up to
+       3.7 dB), while every row passed.
+     - serious
+     - Two more RC sections on each output, C_X returned to VSS, levels read in their last
+       quarter and refused when the last two quarters differ by more than 0.05 dB or
+       0.1 degree, changes of the stimulus eased in, and a lead-in level.
+     - ``magnitude_ripple`` and ``phase_ripple`` rows at every corner; every stepped bench
+   * - F2
+     - Slope 194.9 mV/decade at ss, 1.9 V, -20 C with res and cap low, and 192.6 at ss,
+       1.7 V, 85 C (limit 190).
+     - serious
+     - Slope centred near 177 mV/decade; the V_GS/R leg replaced by a V_EB/R leg, so that
+       I_NBR x R spreads +/-0.8 % over the crossings.
+     - ``slope`` row, ``bias_nbr_ir`` row, ``slope_ibias`` row, and ``slope_crossed`` in
+       ``signoff/crossed.toml``
+   * - F3
+     - Node X at 0.594 V at 1.7 V and 85 C, and 1.607 V at ss, 1.9 V, -20 C; VMID 0.1 V
+       above VDD - 0.7 V at 1.7 V.
+     - serious
+     - VMID at VDD/2 + 0.15 V, the centre of X's window, from a divider and a buffered
+       level shift.
+     - ``headroom_x_min``, ``headroom_x_max`` and ``vmid_centre`` rows, and their crossed
+       rows in ``signoff/crossed.toml``
+   * - F4
+     - Clip 351 to 355 mV at 1.7 V and 85 C, beside the gain and clip misses at the locked
+       corners.
+     - moderate
+     - The constant-gm reference at the pairs' density, length and finger width, cascoded
+       mirrors, a tenth of NBS from the V_EB/R leg; stage 2's pair at 190 um.
+     - ``stage_*`` rows at every corner, and ``stage_clip_crossed`` in
+       ``signoff/crossed.toml``
+   * - F5
+     - V_DS of rectifier small devices negative at more crossings (-0.022 and -0.029 V).
+     - moderate
+     - The device is off then (0.06 nA in a schematic run). The figure counts a switching
+       device only while it carries at least 10 % of its bias; the bound stays 0.15 V. The
+       0.06 V left is out of reach after three attempts (``doc/design_notes.md``).
+     - ``headroom_vds`` row (open, out of reach)
+   * - F6
+     - Precision resistors at w = 1 um, a 400 um single-finger pair and 28 MIM instances.
+     - moderate
+     - Kit widths, fingered pairs and tails, one MIM line with m; the channel drawn.
+     - LVS and DRC in ``signoff/channel.toml``
+   * - C1
+     - The locked corners leave out crossings of process, supply, temperature and passives.
+     - moderate
+     - The shortest bench of each block run once at the 16 crossings (``make crossings``);
+       each case that failed and was mended kept as a row.
+     - ``signoff/crossed.toml``
+

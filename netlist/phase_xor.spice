@@ -32,14 +32,15 @@ XRLP VDD out_p VSS sky130_fd_pr__res_high_po w=1.41 l=49.52
 XRLN VDD out_n VSS sky130_fd_pr__res_high_po w=1.41 l=49.52
 XCL out_p out_n sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 
-* output filters for a single ADC sample: the XOR's 910 kHz square wave falls to about 2 mV
-* peak to peak (0.4 degree), and a 20 degree step settles to 0.2 % in about 25 us. The second
-* section is four times the impedance of the first so that it hardly loads it.
-XRF1P out_p filter_p VSS sky130_fd_pr__res_high_po w=0.69 l=62.49
-XRF1N out_n filter_n VSS sky130_fd_pr__res_high_po w=0.69 l=62.49
+* output filters for a single ADC sample: the XOR's 910 kHz square wave falls to about 1 mV
+* peak to peak, under 0.7 degree where res and cap are low, and a 20 degree step settles to 0.2 % in
+* about 31 us at typical. The second section is about nine times the impedance of the first so that
+* it hardly loads it.
+XRF1P out_p filter_p VSS sky130_fd_pr__res_high_po w=0.69 l=83.69
+XRF1N out_n filter_n VSS sky130_fd_pr__res_high_po w=0.69 l=83.69
 XCF1 filter_p filter_n sky130_fd_pr__cap_mim_m3_1 w=117 l=117
-XRF2P filter_p VPHS VSS sky130_fd_pr__res_high_po w=0.35 l=249.92
-XRF2N filter_n VPHSN VSS sky130_fd_pr__res_high_po w=0.35 l=249.92
-XCF2 VPHS VPHSN sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XRF2P filter_p VPHS VSS sky130_fd_pr__res_high_po w=0.35 l=350.27
+XRF2N filter_n VPHSN VSS sky130_fd_pr__res_high_po w=0.35 l=350.27
+XCF2 VPHS VPHSN sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
 
 .ends phase_xor

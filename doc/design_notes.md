@@ -12,10 +12,16 @@ which gives 2.99 MHz at typical.
 
 **Gain off at the corners with a fixed tail current.** With a 5 uA diode as NBS the stage gave 11.5 dB at
 ss_cold and 8.1 dB at ff_hot, because gm/ID and the res_high_po sheet both move with the corner. Fix: the
-stage bench takes NBS from the bias cell, whose constant-gm loop makes gm x R_L a resistor ratio. The stage
-still reads 9.63 dB at ss_cold and 10.37 dB at ff_hot (`signoff sim ... stage`), because the bias cell's
-reference device runs at 0.4 uA/um with L = 0.5 um while the pairs run at 0.25 uA/um with L = 1 um. It is
-listed as open.
+stage bench takes NBS from the bias cell, whose constant-gm loop makes gm x R_L a resistor ratio once its
+reference runs at the pairs' density (see Bias).
+
+**Stage 2 short of gain at one crossing.** Stage 2 read 9.744 dB at ff, 1.7 V, 85 C with res high, 0.07 dB
+under stages 3 to 8. More R_L would have raised its clip above 350 mV at ss, 1.7 V, 85 C. Fix: its pair at
+190 um instead of 180 um, 9.78 to 10.02 dB over the crossings.
+
+**Fingers changed the mirror ratio.** Tails drawn as one device of 6 x tails um with a few wide fingers gave
+0.3 dB more gain than the 6 um units of the schematic before, because the model bins by finger width. Fix:
+tail fingers of 6 um, the NBS unit.
 
 ## AC coupling
 
@@ -70,6 +76,46 @@ injector and a second clamp on the leg's drive node.
 +/-20 uA that R_out returns. Fix: VMID from a replica of the stages' I x R drop, buffered by a PMOS follower
 with 100 uA above it.
 
+**Gain 9.6 to 10.5 dB over the crossings.** The constant-gm reference ran at 0.4 uA/um with L = 0.5 while the
+pairs run at 0.25 uA/um with L = 1, so gm x R_L was no resistor ratio (stage bench over the 16 crossings of
+`signoff/sweeps/crossings.toml`). Fix: the reference at the pairs' density, length and finger width. A rise
+of 0.49 dB from -20 to 85 C was left, from the core's gm x R (+2.3 %), the tail-to-core current ratio
+(+2.4 %) and the pairs' gm/ID against the reference (+1.3 %). Fix: one tenth of NBS comes from the V_EB/R leg.
+After both, stages 3 to 8 read 9.81 to 9.97 dB and 266 to 347 mV over the 16 crossings and the locked corners.
+
+**Clip moved 3 % from 1.7 to 1.9 V.** The PMOS mains' V_SD differed between the reference and its copies, and
+the stage tails sit at VCM - V_GS. Fix: cascoded mirrors, and the NBS reference held at a stage tail's V_DS
+by a replica device.
+
+**Replica gated from VCM latched.** VCM is made from NBS, so NBS high pulled VCM low, cut the replica off and
+held NBS high (NBS at 1.8 V, VCM at 16 mV at tt). Fix: the replicas take their gate from vcm_ref, made from
+core current alone.
+
+**The V_GS/R leg carried the NMOS threshold's spread.** The slope reached 194.9 mV/decade at ss, 1.9 V,
+-20 C with res low, because the leg's V_GS moved with process. Fix: a V_EB/R leg on eight vertical PNPs,
+with an lvt pair at L = 4 and cascoded mirrors; I_NBR x R of res_high_po now spreads +/-0.8 % over the
+crossings, and the slope at that crossing is 181.9 mV/decade. The leg needed its own start-up injector,
+because it did not start within 40 us of the ramp.
+
+**IBIAS at 8 uA moved NBR by 0.91 %.** The mirrors' cascode bias was fed from IBIAS alone. From the core
+alone the cell failed to start at tt and ss_cold within 40 us. Fix: four fifths core, one fifth IBIAS, which
+moves NBR by 0.04 % (loops bench).
+
+**Supply current with IBIAS removed rose to 37 uA.** With VMID near 0.4 V in power-down, current ran from the
+rectifiers through channel B's cascode and R_out into the follower. Fix: a switch opens the VMID divider in
+power-down (0.055 uA at tt).
+
+**Loop gain read 19.7 near 1 GHz.** The first Tian measurement had the sign of its current ratio wrong, and a
+loop opened at a drain gives a wrong figure too. Fix: a unilateral test case pins the sign, and the loops are
+opened at gates only.
+
+**NBR replica loop at 62 degrees.** With 900 um^2 of MIM on NBR and one rectifier as load. Fix: 2500 um^2,
+80 to 86 degrees at the locked corners.
+
+**VMID 0.1 V high at 1.7 V.** A VDD - I x R reference does not follow the centre of X's window, which is
+VDD/2 + 0.15 V. Fix: a 0.62 divider less one NBR unit through 12.5 kOhm, a matched lvt level shift and a
+cascoded 100 uA follower (within 21 mV of the centre over the crossings).
+
 ## Outputs and benches
 
 **A single ADC sample read up to 14 degrees and 1.8 dB off.** The benches averaged the last cycles of each
@@ -101,6 +147,55 @@ the kit's res_xhigh_po is a behavioural element, so the function bench took 3.6 
 schematic. Fix: tools/merge_fingers.py merges parallel fingers and series segments of the extracted netlist
 (the capacitors stay), which the whole-circuit configuration simulates; it runs faster than the schematic.
 
+## Channel offset
+
+**Rectifier tails set the channel offset.** channel_offset read -1.51 to +1.64 dB 3-sigma in the sign-off run
+at 6ea9dd3. A sensitivity run (tools/offset_sensitivity.py: every MOSFET given a 1-sigma gate step and every
+res_high_po a 1-sigma length step, one at a time, in a copy of the project, read by the first level of the
+offset bench at tt, channel A's devices counted twice to stand for channel B) gave this breakdown on the
+schematic, before and after the fix:
+
+| group | devices | sigma before | sigma after | share after |
+|---|---|---|---|---|
+| rectifier tails | 72, then 36 | 0.267 dB | 0.083 dB | 19.5 % |
+| stage tails | 16 | 0.115 dB | 0.116 dB | 38.5 % |
+| subtractor mirror | 6 | 0.086 dB | 0.086 dB | 21.2 % |
+| rectifier pairs | 72 | 0.072 dB | 0.072 dB | 14.6 % |
+| stage loads and CM resistors | 48 | 0.046 dB | 0.046 dB | 6.1 % |
+| sum cascodes | 2 | 0.007 dB | 0.007 dB | 0.2 % |
+| stage pairs, subtractor cascodes, bias | 46 | 0.002 dB | 0.003 dB | 0.0 % |
+| all, root-sum-squared | | 0.315 dB | 0.187 dB | |
+
+A tap in limiting passes nearly its whole tail current to the sum, so each 6/2 tail unit (1.6 % current
+sigma) moved the reading by up to 0.05 dB per sigma at taps 6 to 8. Fix: 18/6 units (0.36 % a pair's tail,
+V_DS,sat 0.09 to 0.13 V), and the NBR reference with the same unit, because an L = 2 reference set 41 % more
+tail current. The 20 fixed samples then read sigma 0.230 dB and mean +0.034 dB on the schematic, and 40
+other samples sigma 0.182 dB, against 0.187 dB from the breakdown. The stage tails are now the largest group;
+a 12/4 NBS unit would bring the total to about 0.157 dB if more margin is wanted.
+
+**Offset levels refused as unsettled.** The -6 dB level of the offset bench drifted 0.046 to 0.051 dB between
+its last two quarters after the 12 dB step down, so one or two of the 20 samples failed the 0.05 dB check.
+Fix: offset levels of 32 IF cycles and a lead-in level before the first.
+
+## Layout
+
+**Resistor length off by 0.16 um.** LVS read the test resistor as L = 10.32 against 10, because Magic measures
+a resistor over its POLYRES, which reaches 0.08 um into each head. Fix: each segment's body is drawn
+l - 0.16 um between the heads.
+
+**S1 and S2 shorted in every rectifier.** The tail's stripes rising to the S1 and S2 buses lined up with the
+pair's source stripes coming down to them. Fix: the tail row is shifted until no two stripes are within 0.8 um.
+
+**Rectifier gates floating.** The stage pair and the rectifier both had a net called INP on buses at
+different heights, and the script keyed buses by column and net, which merged them. Fix: buses keyed by
+column and height.
+
+**rpm.1a.** The RPM around a lone 0.69 um resistor was 1.09 um wide. Fix: 1.27 um.
+
+**4 % extra coupling capacitance.** With a full met4 sheet on each MIM, Magic added 850 fF in parallel with a
+20 pF coupling, because it counts met4 over met3 even where capm screens them. Fix: met4 only as the exit bar
+with one row of via3 (37 fF).
+
 ## Whole circuit
 
 **Last level cut to a stub.** The first stepped benches ran to exactly seven levels, so the level counter
@@ -116,8 +211,26 @@ its drain current saved, the small devices of taps 5, 7 and 8 reach -0.006 to -0
 only while it carries at least 10 % of its bias, judged from its gate against its partner's with the pair's
 gm/ID, because device currents cannot be probed in the extracted channel.
 
+The row stays unmet after three attempts, each run with the stage bench over the 16 crossings and the
+headroom bench at ss_cold (schematic):
+
+1. Counting a switching device only while it conducts: 0.061 V at ss_cold, on the small devices of taps 0 and
+   2 with A at 100 mV.
+2. The stage outputs, VCM and vcm_ref lowered by 0.12 V and the VCAS replica's drop raised from 0.2 to 0.32 V,
+   so that the sum node stays where it is and the sources move down: at ss, 1.7 V, 85 C with res low VCM fell
+   to 0.70 V, the stage tails to 0.10 V of V_DS, and the clip rose to 375 mV.
+3. Half of that (0.06 V): the clip still reached 354.9 mV and stage gain 9.74 dB at that crossing.
+
+At 1.7 V the stack below X is the tail's V_DS, the source's 0.15 V rise with clipped signal, the small
+device's V_DS and the cascode's V_DS, 0.6 V at 0.15 V each, while X must stay above VMID - 0.29 V = 0.71 V
+and below VDD - 0.35 V. The room left is under 0.1 V, and the stage common mode cannot move down because its
+I x R drop grows with temperature faster than V_GS falls at ss and 85 C. So the small devices keep about
+0.06 V while they conduct, which the function rows tolerate at every corner.
+
 **Node X above the mirror's compliance at ss_cold.** X reached 1.412 V (limit VDD - 0.35 V = 1.35 V) with A
-at 100 mV, because VMID sits at 1.109 V there instead of VDD - 0.7 V. Open.
+at 100 mV, because VMID sat at 1.109 V there instead of VDD - 0.7 V. At the crossings it reached 0.589 V
+(1.7 V, 85 C) and 1.599 V (ss, 1.9 V, -20 C). Fix: VMID at VDD/2 + 0.15 V (see Bias); X now spans 0.70 to
+1.27 V at ss_cold.
 
 **Phase reading moves with amplitude.** With A at 100 uV and 100 mV and B at 3 mV the phase reading at
 80 degrees moved by 4.99 degrees at typical (`signoff sim ... phase --corner tt`). The VMID path is gone
