@@ -24,14 +24,14 @@ X3R O3P O3N RO NBR VDD VSS rectifier
 
 * stage 1, loaded by stage 2 and a rectifier
 X1 INP INN O1P O1N NBS VDD VSS lim_stage pair_w=400 pair_nf=20 tails=40
-+ load_w=5.73 load_l=25.54 cm_w=2.85 cm_l=22.87 cap_w=89.3 cap_l=89.3
++ load_w=5.73 load_l=25.54 cm_w=2.85 cm_l=22.87 cap_w=100 cap_l=100
 X1L O1P O1N L1P L1N NBS VDD VSS lim_stage pair_w=190 pair_nf=12 tails=18
-+ load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=59.9 cap_l=59.9
++ load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=57.5 cap_l=57.5
 X1R O1P O1N RO NBR VDD VSS rectifier
 
 * stage 2, loaded by stage 3 and a rectifier
 X2 INP INN O2P O2N NBS VDD VSS lim_stage pair_w=190 pair_nf=12 tails=18
-+ load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=59.9 cap_l=59.9
++ load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=57.5 cap_l=57.5
 X2L O2P O2N L2P L2N NBS VDD VSS lim_stage
 X2R O2P O2N RO NBR VDD VSS rectifier
 

@@ -7,13 +7,15 @@ import gdstk
 
 # device sizes, as in netlist/*.spice (um)
 STAGES = [
-    dict(pair_w=400, pair_l=1, pair_nf=20, tails=40, load=(5.73, 25.54), cm=(2.85, 22.87), cap=89.3),
-    dict(pair_w=190, pair_l=1, pair_nf=12, tails=18, load=(2.85, 28.29), cm=(1.41, 25.32), cap=59.9),
-] + [dict(pair_w=60, pair_l=1, pair_nf=4, tails=6, load=(1.41, 42.75), cm=(0.69, 37.76), cap=30.7)] * 6
+    dict(pair_w=400, pair_l=1, pair_nf=20, tails=40, load=(5.73, 25.54), cm=(2.85, 22.87), cap=100),
+    dict(pair_w=190, pair_l=1, pair_nf=12, tails=18, load=(2.85, 28.29), cm=(1.41, 25.32), cap=57.5),
+] + [dict(pair_w=60, pair_l=1, pair_nf=4, tails=6, load=(1.41, 42.75), cm=(0.69, 37.76), cap=cap)
+     for cap in (33.5, 33.5, 33.5, 33.5, 33.5, 29.5)]
 STAGE_TAIL_W, STAGE_TAIL_L = 6, 2
 RECT_BIG_W, RECT_BIG_NF, RECT_SMALL_W, RECT_SMALL_NF, RECT_L = 189, 7, 27, 1, 2
 RECT_TAIL_W, RECT_TAIL_L, RECT_TAIL_UNITS = 18, 6, 2
-COUPLE_CAP, COUPLE_RES_W, COUPLE_RES_L, INPUT_RES_L = 99.85, 0.35, 135.6, 542
+COUPLE_CAP, COUPLE_RES_W, COUPLE_RES_L, INPUT_RES_L, STAGE3_RES_L = 99.85, 0.35, 135.6, 542, 21.52
+FEEDFORWARD_CAP = [45] + [15] * 6   # across stages 2 to 8
 CASCODE_W, CASCODE_L, CASCODE_NF = 36, 0.5, 2
 
 # GDS layers, from the calma lines of sky130A.tech
@@ -442,6 +444,12 @@ STACKS = [
     [(COUPLE_CAP, "S4P", "C5P"), (COUPLE_CAP, "S4N", "C5N")],
     [(COUPLE_CAP, "S6P", "C7P"), (COUPLE_CAP, "S6N", "C7N")],
 ]
+# feedforward capacitors, each stage's input to its output, in two stacks
+FEEDFORWARD = [(side, f"{into}{sign}", f"{out}{sign}")
+               for side, into, out in zip(FEEDFORWARD_CAP, ["S1", "C3", "S3", "C5", "S5", "C7", "S7"],
+                                          ["S2", "S3", "S4", "S5", "S6", "S7", "OUT"])
+               for sign in "PN"]
+STACKS += [FEEDFORWARD[:7], FEEDFORWARD[7:]]
 
 
 def capacitor_band():
@@ -518,7 +526,7 @@ def main():
     for net in chain[1:]:
         outputs = (net + "P", net + "N")
         if net.startswith("C"):
-            right = couple_column(x, outputs, COUPLE_RES_L)
+            right = couple_column(x, outputs, STAGE3_RES_L if net == "C3" else COUPLE_RES_L)
         else:
             right = stage_column(x, stage, previous, outputs)
             stage += 1

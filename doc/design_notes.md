@@ -233,9 +233,26 @@ at 100 mV, because VMID sat at 1.109 V there instead of VDD - 0.7 V. At the cros
 1.27 V at ss_cold.
 
 **Phase reading moves with amplitude.** With A at 100 uV and 100 mV and B at 3 mV the phase reading at
-80 degrees moved by 4.99 degrees at typical (`signoff sim ... phase --corner tt`). The VMID path is gone
-(the phase is read against VPHSN), so what is left is the limiter chain's own phase, which depends on how
-many stages clip. Open.
+80 degrees moved by 4.99 degrees at typical in the sign-off run at 6ea9dd3, and 4.95, 6.43 and 3.41 degrees at
+tt, ss_cold and ff_hot with the filters of this revision. A stage-by-stage transient at tt (zero crossings
+against the source, schematic) showed the cause: a linear stage delays a small sine by 51 to 53 ns and a
+limited stage passes its edge in 40 to 42 ns, so each stage that changes regime moves the reading by about
+1.8 degrees. The 8 kHz couplings give back 4.4 ns each, because they lead a sine more than a limited wave. At
+100 uV the XOR adds about 2 degrees of its own, since stage 8 is not fully limited there. The rectifier load
+showed no amplitude dependence. Two attempts, each judged with the phase, magnitude, noise and function
+benches (schematic):
+
+1. All three interstage couplings at 40 kHz (200 kOhm): 0.18 degree at tt, but +2.84 at ss_cold and -3.13 at
+   ff_hot. A high-pass corrects in proportion to 1/RC while the stages' error grows with RC, so the correction
+   is too strong with passives low and too weak with passives high. Dropped.
+2. A MIM capacitor from each stage's input to its output for stages 2 to 8 (4.05 pF a side across stage 2,
+   0.45 pF across stages 3 to 8), the load capacitors trimmed so that each stage still sits near 3 MHz in the
+   chain (stage 1 100 um, stage 2 57.5 um, stages 3 to 7 33.5 um, stage 8 29.5 um a side), and the coupling
+   before stage 3 at 50 kHz to cover stages 1 and 2. While a stage is linear the capacitor loads both nodes
+   negatively, which the larger load capacitors make up; once it limits, the capacitor loads each edge and
+   slows it back. Both are MIM against the same load resistor, so the correction follows the corners. It read
+   0.54, 2.29 and 1.45 degrees at tt, ss_cold and ff_hot, and -2.04 to +2.92 degrees over the 16 crossings.
+   Kept, and drawn.
 
 **.noise after a transient saved nothing.** The magnitude bench's `save` list for the transient also
 applied to the .noise run that follows it, and ngspice refused the analysis. Fix: `save all` between them.
