@@ -49,10 +49,10 @@ def main():
     args = parser.parse_args()
     suffix = f", {args.label}" if args.label else ""
     os.makedirs(args.out, exist_ok=True)
-    magnitude_plot(args.function_run, "function.txt", os.path.join(args.out, "function_tt.png"), f"function bench, schematic, tt{suffix}")
-    phase_plot(args.phase_run, os.path.join(args.out, "phase_tt.png"), f"phase bench, schematic, tt{suffix}")
+    magnitude_plot(args.function_run, "function.txt", os.path.join(args.out, "function_tt.png"), f"function bench, extracted channel, tt{suffix}")
+    phase_plot(args.phase_run, os.path.join(args.out, "phase_tt.png"), f"phase bench, extracted channel, tt{suffix}")
     if args.magnitude_run:
-        magnitude_plot(args.magnitude_run, "magnitude.txt", os.path.join(args.out, "magnitude_tt.png"), f"magnitude bench, schematic, tt{suffix}")
+        magnitude_plot(args.magnitude_run, "magnitude.txt", os.path.join(args.out, "magnitude_tt.png"), f"magnitude bench, extracted channel, tt{suffix}")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,9 @@ whilog is the dual-channel 455 kHz IF gain and phase detector of a one-chip vect
 SKY130 at transistor level. Channel A takes the measured signal and channel B the reference. Each channel
 is a successive-detection log amp: an AC-coupled input, eight 10 dB limiting stages and a current-mode
 full-wave rectifier at each of nine taps, whose currents are summed. A cascode-mirror subtractor turns
-the two sums into VMAG, which reads 20 log10(A/B) at about 185 mV per decade, and a Gilbert-cell XOR on
-the two last-stage outputs gives VPHS - VPHSN, which reads the phase from 0 to 180 degrees.
+the two sums into VMAG, which reads 20 log10(A/B) at about 177 mV per decade, and a Gilbert-cell XOR on
+the two last-stage outputs gives VPHS - VPHSN, which reads the phase from 0 to 180 degrees. Both outputs
+are filtered so that a single ADC sample reads within 0.2 dB and 1 degree.
 
 ```
             channel A (measured)
@@ -15,14 +16,28 @@ the two last-stage outputs gives VPHS - VPHSN, which reads the phase from 0 to 1
             +-----+-----------+-----+-----------+-----+-----------+-----+-----+           |
                         nine rectifiers, summed, NMOS cascode --> IA                      |
  INBP/N --> channel B (same cell) --> IB, and its stage 8 output -------------------------+
- IA, IB --> subtractor: lvt cascode mirror, R_out and C_X to VMID, R_f C_f --> VMAG
- IBIAS  --> bias: constant-gm cell, V_GS/R leg, VCM, VCAS, VMID buffer --> every block
+ IA, IB --> subtractor: lvt cascode mirror, R_out to VMID and C_X to VSS, two RC sections --> VMAG
+ IBIAS  --> bias: constant-gm cell, V_EB/R leg, VCM, VCAS, VMID buffer --> every block
 ```
 
 R0 reads the coupled input, R2, R4 and R6 read the far (VCM-biased) side of the couplings before stages 3, 5
 and 7, and the odd taps read stage outputs. The rectifier is two unbalanced nfet_01v8 pairs (k = 7 drawn)
 with crossed inputs and their small-device drains summed, as in *Integrated two-port vector network
-analyzer design for non-invasive characterization*, section 3.6.3.
+analyzer design for non-invasive characterization*, section 3.6.3. A small MIM capacitor from the input to
+the output of stages 2 to 8 slows a limited stage's edges back to the delay of a linear one, so that the
+phase reading hardly moves with the ratio.
+
+The bias cell runs its constant-gm reference at the stage pairs' density, so each stage's gain is a resistor
+ratio, and feeds the rectifier tails from core and V_EB/R currents in equal parts, so that their current
+times a res_high_po is flat over process and temperature. The slope is that product times R_out. VMID sits
+at VDD/2 + 0.15 V, the centre of the subtractor node's window.
+
+The channel is drawn (`layout/channel.py`, gdstk): the stages in columns with the rectifier that taps each
+one's input, the stage input pairs in common centroid with dummies, each rectifier's big and small devices
+and tail units interleaved, p+ guard rings, and the MIM capacitors in a band above the devices. It is
+285,450 um^2 and passes DRC in KLayout's and Magic's decks and LVS against `netlist/channel.spice`.
+
+![The drawn channel](doc/channel_layout.png)
 
 ## Results
 
@@ -68,17 +83,25 @@ devices (5.75 nV/rtHz each at tt) and the 1 kOhm sources. Open rows are listed w
 ## Use
 
 ```
-make sim      # the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees, PNGs in build/sim/
-make check    # tests of the measurement code, then signoff run on every configuration in signoff/
+make sim        # the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees, PNGs in build/sim/
+make check      # tests of the measurement code, the channel's GDS and extraction, then signoff run on every configuration in signoff/
+make crossings  # stage, loops, headroom, function and magnitude at the 16 crossings, outside CI
 ```
 
-`make bench B=NAME C=CORNER` runs one bench at one corner (`signoff sim`), and `make gmid` remakes the
-gm/ID tables in `doc/gmid/` from the PDK's models.
+`make bench B=NAME C=CORNER` runs one bench at one corner (`signoff sim`), `make layout` draws the channel
+into `build/gds/channel.gds`, `make extracted` writes the extracted channel that the whole-circuit benches
+simulate, `make layout-png` remakes `doc/channel_layout.png` (it needs `$PYTHON_EXE`, which has KLayout's
+Python module), and `make gmid` remakes the gm/ID tables in `doc/gmid/` from the PDK's models.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together
 with ngspice and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which
 `make check` prints first. Python packages are in `requirements.txt`.
+
+The whole-circuit benches simulate the channel as Magic extracts it from the layout, with its parallel
+fingers and series resistor segments merged by `tools/merge_fingers.py` (every capacitor kept), because the
+kit's behavioural res_xhigh_po and one device a finger made them five times slower. The bias cell, the
+subtractor and the XOR are not drawn yet and are simulated as schematics.
 
 ## Ports
 
@@ -87,8 +110,8 @@ with ngspice and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF
 | INAP, INAN | in | measured input, differential, driven through 1 kOhm a side, AC-coupled on chip |
 | INBP, INBN | in | reference input, same interface |
 | VMAG | out | magnitude, VMID + slope x log10(A/B); load 2 pF to VSS and 10 MOhm to VMID |
-| VPHS, VPHSN | out | phase, read as VPHS - VPHSN; same load each |
-| VMID | out | output reference, about VDD - 0.7 V, buffered |
+| VPHS, VPHSN | out | phase, read as VPHS - VPHSN, about 4.8 mV a degree at tt; same load each |
+| VMID | out | output reference, VDD/2 + 0.15 V, buffered (12 to 18 mV for +/-20 uA) |
 | IBIAS | in | 10 uA into the pin; below about 2 uA the bias cell is held off |
 | VDD, VSS | supply | 1.7 to 1.9 V, -20 to 85 C |
 
@@ -97,9 +120,10 @@ with ngspice and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF
 | folder | content |
 |---|---|
 | `netlist/` | one subcircuit a file: `lim_stage`, `ac_couple`, `rectifier`, `channel`, `subtractor`, `phase_xor`, `bias`, top `whilog` |
-| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage` and `headroom` |
-| `measure/` | Python measurements run as each bench's post |
-| `signoff/` | the locked limits (an equal copy), the configuration and the open items |
+| `layout/` | `channel.py`, the gdstk script that draws the channel |
+| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage`, `headroom`, `loops` and `channel`, and the stimulus and ADC-load fixtures |
+| `measure/` | Python measurements run as each bench's post (and the loop-gain command bench) |
+| `signoff/` | the locked limits (an equal copy), the configurations (`whilog`, `channel` as drawn, `crossed`), the open items, and `sweeps/crossings.toml` with the 16 crossings |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
-| `tools/` | the gm/ID table generator and the plot script |
+| `tools/` | the gm/ID table generator, the plot script, the layout PNG, the finger merger and the offset sensitivity run |
 | `doc/` | design notes, the design review table, gm/ID tables and plots |
