@@ -41,44 +41,65 @@ and tail units interleaved, p+ guard rings, and the MIM capacitors in a band abo
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet, and no model is built yet), made by
-`signoff run signoff/whilog.toml` at commit 6ea9dd3, which ended in SIGNOFF OPEN. Corners: tt (1.8 V, 27 C),
-ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
+The figures are from `.ci/run` in a fresh clone of commit 023eacc (`signoff run` on every configuration),
+which ended in SIGNOFF OPEN for the whole IP (only the model's rows open) and SIGNOFF PASS for the drawn
+channel and for the crossed corners. The channel is simulated as extracted from its layout; the bias cell,
+the subtractor and the XOR are schematics. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap
+high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, read error after two-point calibration | at most 1 dB | 0.074 dB | | | met |
-| function, the same at every corner | at most 1 dB | 0.074 dB | 0.084 dB | 0.060 dB | met |
+| function_typical, read error after two-point calibration | at most 1 dB | 0.078 dB | | | met |
+| function, the same at every corner | at most 1 dB | 0.078 dB | 0.104 dB | 0.077 dB | met |
 | ratio_range, 100 uV to 100 mV against 3 mV | at least 60 dB | 60 dB | 60 dB | 60 dB | met |
-| slope | 160 to 190 mV/decade | 183.8 | 185.1 | 185.4 | met |
-| input_noise at 455 kHz | at most 15 nV/rtHz | 11.5 | 10.8 | 12.4 | met |
-| phase_linearity, 20 to 160 degrees at 10 mV | at most 3 degrees | 0.26 | 0.11 | 0.52 | met |
-| channel_offset, 20 mismatch samples at 1 mV | within +/-1 dB, 3-sigma | -1.51 to +1.64 dB | | | open |
-| supply_current | at most 3.6 mA | 1.49 mA | | | met |
-| startup, 20 us after the ramp | at least 0.5 mA | 1.08 mA | 0.87 mA | 1.38 mA | met |
+| slope | 160 to 190 mV/decade | 172.0 | 169.5 | 175.8 | met |
+| input_noise at 455 kHz | at most 15 nV/rtHz | 11.7 | 10.8 | 12.8 | met |
+| phase_linearity, 20 to 160 degrees at 10 mV | at most 3 degrees | 0.07 | 0.08 | 0.06 | met |
+| channel_offset, 20 mismatch samples at 1 mV | within +/-1 dB, 3-sigma | -0.52 to +0.49 dB | | | met |
+| supply_current | at most 3.6 mA | 1.50 mA | | | met |
+| startup, 20 us after the ramp | at least 0.5 mA | 1.09 mA | 0.91 mA | 1.36 mA | met |
 | model_slope, model_range | | | | | model not built |
 
 The project's own rows:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| stage_gain (stages 3 to 8) | 9.75 to 10.25 dB | 10.06 | 9.63 | 10.37 | open |
-| stage_clip (stages 3 to 8) | 250 to 350 mV | 305 | 259 | 365 | open |
-| stage1_gain, stage1_clip | as above | 10.07, 305 | 9.72, 261 | 10.31, 362 | open |
-| stage2_gain, stage2_clip | as above | 10.04, 304 | 9.65, 260 | 10.31, 362 | open |
-| headroom_vds, smallest V_DS of stacked devices | at least 0.15 V | | -0.024 V | | open |
-| headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.805 to 1.412 V | | open (max) |
-| offset_nominal, no mismatch | within +/-0.05 dB | +0.009 dB | | | met |
-| phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | 4.99 | 5.86 | 3.47 | open |
-| range_noise, range with the taps' noise shift | at least 60 dB | 60 dB | 60 dB | 60 dB | met |
-| bias_off, supply current with IBIAS removed | at most 100 uA | 0.02 uA | 0.002 uA | 2.3 uA | met |
+| magnitude_ripple, one ADC sample of VMAG - VMID | at most 0.2 dB | 0.083 | 0.050 | 0.140 | met |
+| phase_ripple, one ADC sample of VPHS - VPHSN | at most 1 degree | 0.42 | 0.25 | 0.74 | met |
+| phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | 1.19 | 2.91 | 1.11 | met |
+| stage gain, stages 3 to 8 / 1 / 2 | 9.75 to 10.25 dB | 9.94 / 9.99 / 9.92 | 9.93 / 10.05 / 9.92 | 9.91 / 9.88 / 9.87 | met |
+| stage clip, stages 3 to 8 / 1 / 2 | 250 to 350 mV | 299 / 299 / 298 | 267 / 269 / 268 | 342 / 340 / 340 | met |
+| headroom_vds, least V_DS of a stacked device while it conducts | at least 0.15 V | | 0.061 V | | out of reach |
+| headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.712 to 1.264 V | | met |
+| offset_nominal, no mismatch | within +/-0.05 dB | +0.013 dB | | | met |
+| range_noise, range with the taps' noise shift | at least 60 dB | 60 | 60 | 60 | met |
+| slope_ibias, IBIAS at 8 and 12 uA | 160 to 190 mV/decade | 172.0 | 169.4 | 175.8 | met |
+| bias loops: constant-gm and V_EB/R loop gain | below 1 | 0.41, 0.09 | 0.42, 0.07 | 0.41, 0.12 | met |
+| bias loops: NBS and NBR replica phase margin | at least 60 degrees | 82, 81 | 82, 80 | 82, 86 | met |
+| bias_nbr_ir, NBR unit x 15 kOhm | 59.4 to 61.8 mV | 60.5 | 60.2 | 61.0 | met |
+| vmid_centre, vmid_load | +/-40 mV, at most 20 mV | -1, 15 | -14, 17 | 16, 13 | met |
+| bias_off, supply current with IBIAS removed | at most 100 uA | 0.06 uA | 0.001 uA | 4.5 uA | met |
+| channel_slope (channel alone, signoff/channel.toml) | 160 to 190 mV/decade | | 172.8 to 177.6 | | met |
 
-The noise floor at the taps, referred to the input, is 14.0, 12.9 and 15.7 uV rms at tt, ss_cold and
-ff_hot, which raises the 100 uV reading by about 0.17 dB. The largest noise contributors are stage 1's pair
-devices (5.75 nV/rtHz each at tt) and the 1 kOhm sources. Open rows are listed with their reasons in
-`signoff/pending`, and the failures behind them in `doc/design_notes.md`.
+The channel offset's breakdown by device group is in `doc/design_notes.md`; after the rectifier tails were
+resized, the stage tails are the largest group. The channel passes DRC in both decks and LVS, and its planted
+layout fault (a missing via2) is caught by LVS. `headroom_vds` is unmet after three recorded attempts
+(`doc/attempts/`): the small devices of the rectifiers keep about 0.06 V while they conduct at 1.7 V, which
+the function rows tolerate at every corner.
 
-![VMAG over the magnitude levels](doc/magnitude_tt.png) ![VPHS - VPHSN over phase](doc/phase_tt.png)
+### Crossings
+
+The shortest bench of each block was run once at the 16 crossings of process, supply, temperature and
+passives (`signoff/sweeps/crossings.toml`), outside CI, on the extracted channel before the feedforward
+capacitors were added: function read error 0.05 to 0.13 dB, slope 172.8 to 182.7 mV/decade, range 60 dB,
+VMAG ripple 0.05 to 0.18 dB, node X 0.687 to 1.428 V, stage gain 9.76 to 10.14 dB and clip 264 to 350 mV
+(stage bench with the feedforward capacitors), VMID within 20 mV of its centre, the bias loops' gains 0.07 to
+0.42. The phase bench ran at four crossings (ripple 0.22 to 0.85 degree), and the phase reading's shift with
+amplitude on the schematic at all 16 (-2.04 to +2.92 degrees). The headroom figure of the rectifier small
+devices is 0.030 to 0.107 V there. Each crossing that failed before its fix (slope, node X, stage gain and
+clip) is a row of `signoff/crossed.toml`.
+
+![VMAG over the ratio](doc/magnitude_tt.png) ![VPHS - VPHSN over phase](doc/phase_tt.png)
 
 ## Use
 

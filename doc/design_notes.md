@@ -234,7 +234,7 @@ at 100 mV, because VMID sat at 1.109 V there instead of VDD - 0.7 V. At the cros
 
 **Phase reading moves with amplitude.** With A at 100 uV and 100 mV and B at 3 mV the phase reading at
 80 degrees moved by 4.99 degrees at typical in the sign-off run at 6ea9dd3, and 4.95, 6.43 and 3.41 degrees at
-tt, ss_cold and ff_hot with the filters of this revision. A stage-by-stage transient at tt (zero crossings
+tt, ss_cold and ff_hot with the new output filters (signoff sim, extracted channel). A stage-by-stage transient at tt (zero crossings
 against the source, schematic) showed the cause: a linear stage delays a small sine by 51 to 53 ns and a
 limited stage passes its edge in 40 to 42 ns, so each stage that changes regime moves the reading by about
 1.8 degrees. The 8 kHz couplings give back 4.4 ns each, because they lead a sine more than a limited wave. At
@@ -251,8 +251,9 @@ benches (schematic):
    before stage 3 at 50 kHz to cover stages 1 and 2. While a stage is linear the capacitor loads both nodes
    negatively, which the larger load capacitors make up; once it limits, the capacitor loads each edge and
    slows it back. Both are MIM against the same load resistor, so the correction follows the corners. It read
-   0.54, 2.29 and 1.45 degrees at tt, ss_cold and ff_hot, and -2.04 to +2.92 degrees over the 16 crossings.
-   Kept, and drawn.
+   0.54, 2.29 and 1.45 degrees at tt, ss_cold and ff_hot, and -2.04 to +2.92 degrees over the 16 crossings
+   on the schematic. Kept, and drawn: on the extracted channel it reads 1.19, 2.91 and 1.11 degrees
+   (`.ci/run` at 023eacc). A third attempt was not needed.
 
 **.noise after a transient saved nothing.** The magnitude bench's `save` list for the transient also
 applied to the .noise run that follows it, and ngspice refused the analysis. Fix: `save all` between them.
