@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := $(shell grep '^name' signoff/sweeps/crossings.toml | cut -d'"' -f2 | paste -sd, -)
-CROSSING_BENCHES ?= stage loops headroom function phase
+CROSSING_BENCHES ?= stage loops headroom function magnitude
 JOBS ?= $(shell nproc)
 B ?= function
 C ?= tt
@@ -50,7 +50,8 @@ check: test extracted
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-# each block's shortest bench at the 16 crossings of process, supply, temperature and passives;
+# the shortest benches at the 16 crossings of process, supply, temperature and passives (add phase to
+# CROSSING_BENCHES for the XOR, about 10 CPU-minutes a corner);
 # outside CI, and a missed row does not stop the others
 crossings: extracted
 	-signoff sim signoff/sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
