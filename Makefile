@@ -24,7 +24,7 @@ build/gds/channel.gds: layout/channel.py
 # whole-circuit benches simulate
 extracted: build/merged/channel.spice
 
-build/merged/channel.spice: build/gds/channel.gds tools/merge_fingers.py netlist/channel.spice
+build/merged/channel.spice: build/gds/channel.gds tools/merge_fingers.py netlist/channel.spice netlist/lim_stage.spice netlist/ac_couple.spice netlist/rectifier.spice
 	signoff extract signoff/channel.toml channel
 	mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/channel.spice $@
