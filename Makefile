@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 B ?= function
 C ?= tt
 
-.PHONY: all setup layout extracted layout-png sim bench test check crossings gmid clean
+.PHONY: all setup layout extracted model layout-png sim bench test check crossings sweep datasheet gmid clean
 
 all: check
 
@@ -29,6 +29,13 @@ build/merged/channel.spice: build/gds/channel.gds tools/merge_fingers.py netlist
 	mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/channel.spice $@
 
+# the envelope model, compiled for ngspice; built, never committed
+model: build/model/whilog.osdi
+
+build/model/whilog.osdi: model/whilog.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/channel.gds doc/channel_layout.png
 
@@ -46,7 +53,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the pending list is printed first
-check: test extracted
+check: test extracted model
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
@@ -55,6 +62,18 @@ check: test extracted
 # outside CI, and a missed row does not stop the others
 crossings: extracted
 	-signoff sim signoff/sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+# the model at every corner and the transistors in 1 dB steps at typical, outside CI (about 40
+# CPU-minutes); the results are kept in doc/sweeps.md
+sweep: extracted model
+	-signoff sim signoff/whilog.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/sweep/model
+	-signoff sim signoff/sweeps/fine.toml model_fine --corner tt --out build/sweep/fine
+
+# the datasheet's plots from a sign-off run (by default the last `make check`) and the drawn channel
+RUN ?= build/signoff/whilog
+LABEL ?= signoff run in $(RUN)
+datasheet: layout-png
+	$(PYTHON) tools/datasheet.py $(RUN) doc --label "$(LABEL)"
 
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid

@@ -4,7 +4,11 @@
 .include stimulus.spice
 
 .param fif=455k
-.param level={32/fif}
+.param cycles=32
+.param level={cycles/fif}
+.param stepdb=6
+.param levels=11
+.csparam tstop={(levels + 1)*level - 0.1u}
 .param ref=3m
 
 * supply and bias current; ibench is set apart from 10 uA by the row on the slope against IBIAS
@@ -13,11 +17,10 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias {ibench}
 
 * A from 100 uV to 100 mV peak differential in 6 dB steps; each level lasts 32 IF cycles
+* (the model bench runs it with shorter levels, and make sweep with 1 dB steps)
 * a lead-in level (step -1) lets the circuit start before the first measured level
 BSTEP step 0 V = floor(time/level) - 1
-.func amplitude_a(k) {k < 1 ? 1e-4 : k < 2 ? 1.99526e-4 : k < 3 ? 3.98107e-4 : k < 4 ? 7.94328e-4 :
-+ k < 5 ? 1.58489e-3 : k < 6 ? 3.16228e-3 : k < 7 ? 6.30957e-3 : k < 8 ? 1.25893e-2 : k < 9 ? 2.51189e-2 :
-+ k < 10 ? 5.01187e-2 : 0.1}
+.func amplitude_a(k) {1e-4*pow(10, stepdb*min(max(k, 0), levels - 1)/20)}
 BAMPA ampa 0 V = amplitude_a(v(step))
 BAMPB ampb 0 V = ref
 
@@ -32,8 +35,8 @@ XLOAD vmag vphs vphsn vmid 0 adc_load
 .control
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(vmag) v(vmid) i(vdd)
-* eleven levels and the lead-in, 32 cycles each: 844.0 us
-tran 20n 843.8u 0 40n
+* eleven levels and the lead-in, 844.0 us at 32 cycles each
+tran 20n $&tstop 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata magnitude.txt v(step) v(ampa) v(ampb) v(vmag) v(vmid)

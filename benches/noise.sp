@@ -1,4 +1,4 @@
-* whilog noise: input-referred noise density at 455 kHz from .noise, 1 kOhm sources noisy
+* whilog noise: input-referred noise density at 455 kHz and from 10 kHz to 10 MHz, from .noise, 1 kOhm sources noisy
 .include ../netlist/whilog.spice
 .include adc_load.spice
 
@@ -24,5 +24,12 @@ set num_threads=1
 noise v(xdut.xa.s4p, xdut.xa.s4n) VIN dec 1 455k 455k 1
 setplot noise1
 print all > noise.txt
+
+* input-referred density from 10 kHz to 10 MHz; a swept noise analysis leaves its spectrum in noise2
+noise v(xdut.xa.s4p, xdut.xa.s4n) VIN dec 10 10k 10meg
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -1,8 +1,11 @@
-"""noise bench: input-referred noise at 455 kHz and the largest contributors, from .noise."""
+"""noise bench: input-referred noise at 455 kHz and the largest contributors from .noise, checked against the swept spectrum."""
+import math
 import os
 import re
 
-from measure.waves import MeasureError, main_guard
+import numpy as np
+
+from measure.waves import MeasureError, load, main_guard
 
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 TOP = 3
@@ -17,6 +20,11 @@ INPUT_CAP_L = 99.85
 SHEET_OHMS = {"low": 1700.0, "high": 2300.0}
 MIM_F_PER_UM2 = {"low": 1.78e-15, "high": 2.23e-15}
 MIM_DW_UM = {"low": 0.055, "high": 0.245}
+
+SPECTRUM_FILE = "noise_spectrum.txt"
+SPECTRUM_LOW_HZ = 10e3
+SPECTRUM_HIGH_HZ = 10e6
+SPECTRUM_AGREE = 0.01
 
 
 def input_bias_noise(temp_c, res_corner, cap_corner, frequency=455e3):
@@ -92,9 +100,41 @@ def measure_file(path, temp_c=27.0, res_corner="", cap_corner=""):
     return figures
 
 
+def read_spectrum(path):
+    """Frequency and input-referred density of the swept analysis, over at least 10 kHz to 10 MHz."""
+    columns = load(path, ["frequency", "inoise_spectrum"], scale="frequency")
+    frequency = columns["frequency"]
+    density = columns["inoise_spectrum"]
+    if frequency[0] > SPECTRUM_LOW_HZ * 1.001 or frequency[-1] < SPECTRUM_HIGH_HZ * 0.999:
+        raise MeasureError(f"{path} spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, not 10 kHz to 10 MHz")
+    if np.any(density <= 0):
+        raise MeasureError(f"{path} holds a density that is not positive")
+    return frequency, density
+
+
+def density_at(frequency, density, at):
+    """Density at one frequency, interpolated on log scales."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.4g} Hz lies outside the spectrum")
+    return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))
+
+
+def check_spectrum(path, simulated):
+    """The swept density at 455 kHz must agree with the single-frequency analysis, so that the
+    datasheet's curve and the row's figure come from the same circuit."""
+    frequency, density = read_spectrum(path)
+    swept = density_at(frequency, density, 455e3)
+    if abs(swept / simulated - 1) > SPECTRUM_AGREE:
+        raise MeasureError(f"swept density at 455 kHz is {swept * 1e9:.2f} nV/rtHz against {simulated * 1e9:.2f} from the single frequency")
+    print(f"spectrum from .noise: {density[0] * 1e9:.1f} nV/rtHz at {frequency[0] / 1e3:.0f} kHz, {swept * 1e9:.2f} at 455 kHz, "
+          f"{density[-1] * 1e9:.1f} at {frequency[-1] / 1e6:.0f} MHz")
+
+
 def measure(folder):
-    return measure_file(os.path.join(folder, "noise.txt"), float(os.environ.get("SIGNOFF_TEMP", "27")),
-                        os.environ.get("SIGNOFF_RES", ""), os.environ.get("SIGNOFF_CAP", ""))
+    figures = measure_file(os.path.join(folder, "noise.txt"), float(os.environ.get("SIGNOFF_TEMP", "27")),
+                           os.environ.get("SIGNOFF_RES", ""), os.environ.get("SIGNOFF_CAP", ""))
+    check_spectrum(os.path.join(folder, SPECTRUM_FILE), figures["noise_sim_nv"] * 1e-9)
+    return figures
 
 
 if __name__ == "__main__":

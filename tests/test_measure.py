@@ -252,6 +252,57 @@ def test_noise_missing_fails(tmp_path):
         noise.measure(str(tmp_path))
 
 
+def noise_folder(tmp_path, spectrum="noise_spectrum_case.txt"):
+    shutil.copy(os.path.join(CASES, "noise_case.txt"), tmp_path / "noise.txt")
+    if spectrum:
+        shutil.copy(os.path.join(CASES, spectrum), tmp_path / noise.SPECTRUM_FILE)
+    return str(tmp_path)
+
+
+def test_noise_with_spectrum(tmp_path):
+    figures = noise.measure(noise_folder(tmp_path))
+    assert figures["noise_sim_nv"] == pytest.approx(12.0)
+    assert figures["top1_nv"] == pytest.approx(5.0)
+
+
+def test_spectrum_read_on_log_scales():
+    frequency, density = noise.read_spectrum(os.path.join(CASES, "noise_spectrum_case.txt"))
+    assert len(frequency) == 31
+    # the case falls as f^-1/4 through 12 nV/rtHz at 455 kHz, which is no point of the sweep
+    assert noise.density_at(frequency, density, 455e3) == pytest.approx(12e-9, rel=1e-6)
+    assert noise.density_at(frequency, density, 20e3) == pytest.approx(12e-9 * (20e3 / 455e3) ** -0.25, rel=1e-6)
+    with pytest.raises(MeasureError):
+        noise.density_at(frequency, density, 20e6)
+
+
+def test_spectrum_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.measure(noise_folder(tmp_path, spectrum=None))
+
+
+def test_spectrum_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.measure(noise_folder(tmp_path, spectrum="garbled_wave.txt"))
+
+
+def test_spectrum_short_of_the_band_fails(tmp_path):
+    folder = noise_folder(tmp_path)
+    lines = open(os.path.join(CASES, "noise_spectrum_case.txt")).read().splitlines()
+    (tmp_path / noise.SPECTRUM_FILE).write_text("\n".join(lines[:1] + lines[3:]) + "\n")
+    with pytest.raises(MeasureError):
+        noise.measure(folder)
+
+
+@pytest.mark.parametrize("scale", [1.03, 0.97])
+def test_spectrum_off_the_single_frequency_fails(tmp_path, scale):
+    folder = noise_folder(tmp_path)
+    rows = np.loadtxt(os.path.join(CASES, "noise_spectrum_case.txt"), skiprows=1)
+    rows[:, 1] *= scale
+    np.savetxt(tmp_path / noise.SPECTRUM_FILE, rows, header="frequency inoise_spectrum onoise_spectrum", comments="")
+    with pytest.raises(MeasureError):
+        noise.measure(folder)
+
+
 def test_input_bias_noise_known_answer():
     # 4 MOhm at 27 C: 64.3 fA/rtHz into 1 kOhm + 1/(j w 20 pF), 1.13 nV/rtHz a side, two sides
     assert noise.input_bias_noise(27.0, "", "") * 1e9 == pytest.approx(1.599, abs=0.01)

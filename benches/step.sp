@@ -1,0 +1,44 @@
+* whilog step: VMAG after a 20 dB step of A and VPHS - VPHSN after a 90 degree step of phase
+.include ../netlist/whilog.spice
+.include adc_load.spice
+.include stimulus.spice
+
+.param fif=455k
+.param level={32/fif}
+.param ref=3m
+
+* supply and bias current
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+
+* A from -10 to +10 dB against B at 3 mV, at 90 degrees; then both at 10 mV, from 45 to 135 degrees.
+* Each level lasts 32 IF cycles, and a lead-in level (step -1) lets the circuit start before the first.
+BSTEP step 0 V = floor(time/level) - 1
+.func amplitude_a(k) {k < 1 ? ref*0.316228 : k < 2 ? ref*3.16228 : 10m}
+.func amplitude_b(k) {k < 2 ? ref : 10m}
+.func phase_a(k) {k < 2 ? 90 : k < 3 ? 45 : 135}
+BPHASE phase 0 V = phase_a(v(step))
+BAMPA ampa 0 V = amplitude_a(v(step))
+BAMPB ampb 0 V = amplitude_b(v(step))
+
+* inputs through 1 kOhm a side, each change eased in
+BDRIVEP drivep 0 V = phase_a(v(step)-1) + (v(phase) - phase_a(v(step)-1))*ease(time - (v(step)+1)*level)
+BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - (v(step)+1)*level)
+BDRIVEB driveb 0 V = amplitude_b(v(step)-1) + (v(ampb) - amplitude_b(v(step)-1))*ease(time - (v(step)+1)*level)
+XSTIM drivea driveb drivep inap inan inbp inbn stimulus
+
+XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
+
+XLOAD vmag vphs vphsn vmid 0 adc_load
+
+.control
+set num_threads=1
+save v(step) v(ampa) v(ampb) v(phase) v(vmag) v(vmid) v(vphs) v(vphsn)
+* four levels and the lead-in, 32 cycles each: 351.6 us
+* 10 ns steps at most: at 40 ns the XOR's edges make the phase reading wander by 0.2 degree
+tran 10n 351.5u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(step) v(ampa) v(ampb) v(phase) v(vmag) v(vmid) v(vphs) v(vphsn)
+.endc
+.end
