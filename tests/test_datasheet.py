@@ -197,3 +197,41 @@ def test_missing_samples_fail(tmp_path, capsys):
 
 def test_not_a_run_folder_fails(tmp_path):
     assert datasheet.main([str(tmp_path), str(tmp_path / "out"), "--label", "synthetic"]) == 1
+
+
+def values_csv(folder, drop=None):
+    os.makedirs(os.path.join(folder, "spec"), exist_ok=True)
+    lines = ["row,where,value,unit,netlist"]
+    for index, (row, _, _) in enumerate(datasheet.CHARACTERISTICS):
+        if row == drop:
+            continue
+        for corner, value in (("tt", 2.0 + index), ("ss_cold", 1.0 + index), ("ff_hot", 3.0 + index)):
+            lines.append(f"{row},{corner},{value},dB,schematic")
+    for sample, value in enumerate((-0.1, 0.1, 0.3), start=1):
+        lines.append(f"channel_offset,tt_sample_{sample},{value},dB,schematic")
+    with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def test_characteristics_table_takes_min_typical_and_max(tmp_path):
+    values_csv(str(tmp_path))
+    document = tmp_path / "sheet.md"
+    document.write_text(f"intro\n{datasheet.TABLE_START}\nPLACEHOLDER\n{datasheet.TABLE_END}\nafter\n")
+    datasheet.write_table(str(tmp_path), str(document), "test run")
+    text = document.read_text()
+    assert "PLACEHOLDER" not in text and text.startswith("intro\n") and text.endswith("after\n")
+    assert "| ratio range within +/-1 dB | 1 | 2 | 3 | dB | extracted |" in text
+    mean, spread = 0.1, 3 * 0.2
+    assert f"| {mean - spread:+.2f} | {mean:+.2f} | {mean + spread:+.2f} |" in text
+
+
+def test_characteristics_table_fails_on_a_missing_row(tmp_path):
+    values_csv(str(tmp_path), drop="slope")
+    document = tmp_path / "sheet.md"
+    document.write_text(f"{datasheet.TABLE_START}\n{datasheet.TABLE_END}\n")
+    with pytest.raises(MeasureError):
+        datasheet.write_table(str(tmp_path), str(document), "test run")
+    values_csv(str(tmp_path))
+    document.write_text("no markers\n")
+    with pytest.raises(MeasureError):
+        datasheet.write_table(str(tmp_path), str(document), "test run")

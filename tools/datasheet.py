@@ -376,12 +376,109 @@ MAKERS = {"vmag": vmag_plot, "phase": phase_plot, "phase_ratio": phase_ratio_plo
           "offset": offset_plot, "noise": noise_plot, "step": step_plot}
 
 
+
+# characteristics table
+
+# row of the sign-off configuration, words, and what was simulated: the whole IP with the extracted
+# channel, the model, or a block's schematic
+CHARACTERISTICS = [
+    ("ratio_range", "ratio range within +/-1 dB", "extracted"),
+    ("slope", "slope", "extracted"),
+    ("function", "ratio read error after a two-point calibration, -14 to +14 dB", "extracted"),
+    ("range_noise", "ratio range with the tap noise added", "extracted"),
+    ("magnitude_ripple", "VMAG ripple, one ADC sample", "extracted"),
+    ("vmag_settle", "VMAG settling to 0.1 dB after a 20 dB step", "extracted"),
+    ("input_noise", "input noise density at 455 kHz", "extracted"),
+    ("phase_linearity", "phase linearity error, 20 to 160 degrees", "extracted"),
+    ("phase_unequal", "phase reading shift, A at 100 uV and 100 mV against 10 mV", "extracted"),
+    ("phase_ripple", "VPHS - VPHSN ripple, one ADC sample", "extracted"),
+    ("vphs_settle", "VPHS settling to 1 degree after a 90 degree step", "extracted"),
+    ("offset_nominal", "channel offset with no mismatch, both at 1 mV", "extracted"),
+    ("supply_current", "supply current", "extracted"),
+    ("startup", "supply current 20 us after power-up", "extracted"),
+    ("model_own_slope", "model slope", "model"),
+    ("model_slope", "model slope against the transistors' slope", "model"),
+    ("model_range", "model ratio range with the noise floor", "model"),
+]
+OFFSET_ROW = ("channel_offset", "channel offset, 3 sigma about the mean, 20 samples", "extracted")
+TABLE_START = "<!-- characteristics: written by tools/datasheet.py from a sign-off run -->"
+TABLE_END = "<!-- end of characteristics -->"
+
+
+def row_values(run):
+    """Values of each row at each corner or sample, with units, from the run's values.csv."""
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.exists(path):
+        raise MeasureError(f"missing {path}")
+    values, units = {}, {}
+    with open(path) as handle:
+        header = handle.readline().strip().split(",")
+        if header[:4] != ["row", "where", "value", "unit"]:
+            raise MeasureError(f"{path} has an unknown header: {','.join(header)}")
+        for line in handle:
+            fields = line.rstrip("\n").split(",")
+            if len(fields) < 4:
+                raise MeasureError(f"unparsed line in {path}: {line.strip()}")
+            try:
+                values.setdefault(fields[0], {})[fields[1]] = float(fields[2])
+            except ValueError:
+                raise MeasureError(f"unparsed value in {path}: {line.strip()}")
+            units[fields[0]] = fields[3]
+    return values, units
+
+
+def figure_text(value):
+    return f"{value:.3g}" if abs(value) >= 1 else f"{value:.2g}"
+
+
+def characteristics(run, label):
+    """Markdown table: minimum, typical and maximum over the three corners of each row."""
+    values, units = row_values(run)
+    lines = [TABLE_START, "", f"From the {label}. Typical is tt; minimum and maximum are over tt, ss_cold and ff_hot.", "",
+             "| characteristic | min | typ | max | unit | from |", "|---|---|---|---|---|---|"]
+    for row, words, source in CHARACTERISTICS:
+        if row not in values:
+            raise MeasureError(f"the run has no row {row}")
+        found = {corner: values[row][corner] for corner in CORNERS if corner in values[row]}
+        if "tt" not in found:
+            raise MeasureError(f"the run has row {row} but not at tt")
+        if len(found) == 1:
+            low, high = "", ""
+        else:
+            low, high = figure_text(min(found.values())), figure_text(max(found.values()))
+        lines.append(f"| {words} | {low} | {figure_text(found['tt'])} | {high} | {units[row]} | {source} |")
+    row, words, source = OFFSET_ROW
+    samples = [value for where, value in values.get(row, {}).items() if re.fullmatch(r"tt_sample_\d+", where)]
+    if len(samples) < 2:
+        raise MeasureError(f"the run has fewer than two samples of {row}")
+    mean, three_sigma = spread(np.array(samples))
+    lines.append(f"| {words} | {mean - three_sigma:+.2f} | {mean:+.2f} | {mean + three_sigma:+.2f} | {units[row]} | {source} |")
+    lines += ["", TABLE_END]
+    return "\n".join(lines)
+
+
+def write_table(run, document, label):
+    """Replace the characteristics between their markers in the document."""
+    if not os.path.exists(document):
+        raise MeasureError(f"missing {document}")
+    with open(document) as handle:
+        text = handle.read()
+    start, end = text.find(TABLE_START), text.find(TABLE_END)
+    if start < 0 or end < start:
+        raise MeasureError(f"{document} has no characteristics markers")
+    text = text[:start] + characteristics(run, label) + text[end + len(TABLE_END):]
+    with open(document, "w") as handle:
+        handle.write(text)
+    return document
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="output folder of signoff run or signoff sim --out")
     parser.add_argument("out")
     parser.add_argument("--label", required=True, help="the run that made the data, for the titles")
     parser.add_argument("--only", help="comma-separated plots to make, of " + ", ".join(PLOTS))
+    parser.add_argument("--table", help="a document whose characteristics table is rewritten from the run")
     args = parser.parse_args(argv)
     chosen = args.only.split(",") if args.only else list(PLOTS)
     unknown = [name for name in chosen if name not in PLOTS]
@@ -399,6 +496,12 @@ def main(argv=None):
             plt.close("all")
             print(f"datasheet: {name} plot failed: {error}", file=sys.stderr)
             failed.append(name)
+    if args.table:
+        try:
+            print(f"wrote {write_table(args.run, args.table, args.label)}")
+        except MeasureError as error:
+            print(f"datasheet: characteristics table failed: {error}", file=sys.stderr)
+            failed.append("table")
     if failed:
         print(f"datasheet: {len(failed)} of {len(chosen)} plots not made: {', '.join(failed)}", file=sys.stderr)
         return 1

@@ -1,0 +1,124 @@
+# whilog datasheet
+
+whilog measures the gain and phase between two 455 kHz IF signals. It is the detector of a one-chip
+vector reflectometer in SKY130: channel A takes the measured wave, channel B the reference, and two
+DC outputs carry the ratio of their amplitudes in dB and their phase difference. It plays the part of
+a discrete gain and phase detector on a board, with the same two outputs read by an ADC, and runs
+from 1.7 to 1.9 V at about 1.5 mA.
+
+Each channel is a successive-detection log amp: an AC-coupled input, eight 10 dB limiting stages and
+a full-wave rectifier at each of nine taps. The rectifier is two unbalanced differential pairs with
+crossed inputs and their small drains summed, so it works in current mode and needs no capacitor of
+its own. The two sums meet in a cascode-mirror subtractor, whose output resistor and two RC sections
+give VMAG. A Gilbert-cell XOR on the two last-stage outputs, with its own RC filter, gives
+VPHS - VPHSN.
+
+```
+ INAP/N --> coupling -> 8 limiting stages -> S8 ---------------------> XOR --> VPHS, VPHSN
+              |  9 rectifier taps, summed --> IA --+                   ^
+ INBP/N --> channel B (same cell) ---------> IB --+--> subtractor --> VMAG
+                                                  |       ^           |
+ IBIAS  --> bias: constant-gm core, V_EB/R leg, VMID buffer ----------+--> VMID
+```
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| INAP, INAN | in | channel A, differential, to be driven through 1 kOhm a side; AC-coupled on chip (20 pF, 4 MOhm) |
+| INBP, INBN | in | channel B, the same |
+| VMAG | out | VMID + slope x log10(A/B); drives 2 pF to VSS and 10 MOhm to VMID |
+| VPHS, VPHSN | out | phase, read as VPHS - VPHSN; each drives the same load as VMAG |
+| VMID | out | output reference at VDD/2 + 0.15 V, buffered, for the ADC's negative input |
+| IBIAS | in | 10 uA into the pin, from a reference current source |
+| VDD, VSS | supply | 1.7 to 1.9 V |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.7 to 1.9 V |
+| temperature | -20 to 85 C |
+| IF | 455 kHz |
+| input amplitude, each channel | 100 uV to 100 mV peak differential for the ratio range; 10 mV for the phase figures |
+| source | 1 kOhm a side |
+| bench current IBIAS | 10 uA (the slope holds within its limits from 8 to 12 uA) |
+
+## Using the outputs
+
+VMAG - VMID rises by the slope, about 172 mV a decade (8.6 mV a dB) at typical, as the ratio A/B
+rises, and is near zero at equal amplitudes. The slope and intercept move with the corner by a few
+percent, so a system reads the ratio after a two-point calibration at two known ratios (the function
+rows use -20 and +20 dB); the read error that is left is the log conformance.
+
+VPHS - VPHSN is a straight line in the phase from 20 to 160 degrees, about 4.8 mV a degree at typical.
+The XOR cannot tell a lead from a lag, so the phase reads from 0 to 180 degrees; a system that needs the
+sign adds a quadrature measurement.
+
+Both outputs are filtered for a single ADC sample: the ripple at twice the IF stays under 0.2 dB on
+VMAG and 1 degree on the phase at every corner, so no averaging is needed. After a step they settle
+within the times in the table, which include the 4-cycle raised-cosine ramp of the test stimulus.
+
+## Characteristics
+
+Every figure comes from ngspice on the transistors, with the channel as extracted from its layout
+(`layout/channel.py`, with its fingers merged) and the bias cell, subtractor and XOR as schematics with
+estimated wire loads, unless it is marked model. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+-20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The
+input noise is from `.noise`, because ngspice's devices are silent in a transient, with the bodies of
+the input bias resistors added by hand, because the kit's model leaves them silent.
+
+<!-- characteristics: written by tools/datasheet.py from a sign-off run -->
+<!-- end of characteristics -->
+
+## Curves
+
+VMAG against the ratio, with the distance of each level from its corner's straight line:
+
+![VMAG against the ratio](datasheet_vmag.png)
+
+VPHS - VPHSN against the phase, with the linearity error, and the phase reading at 80 degrees as the
+ratio moves:
+
+![VPHS - VPHSN against the phase](datasheet_phase.png) ![Phase reading against the ratio](datasheet_phase_ratio.png)
+
+The model's sweep from 1 uV to 1 V with the transistors' levels on it. At the low end the noise at the
+taps bends the curve flat, and at the high end the first taps run out of range:
+
+![Model and transistors](datasheet_model.png)
+
+The channel offset over 20 mismatch samples, and the input noise density:
+
+![Channel offset](datasheet_offset.png) ![Input noise density](datasheet_noise.png)
+
+The outputs after a 20 dB step of A and a 90 degree step of the phase, with their ripple:
+
+![Step responses](datasheet_step.png)
+
+The drawn channel (one of two):
+
+![The drawn channel](channel_layout.png)
+
+## The model
+
+`model/whilog.va` is an envelope model for OpenVAF with the two amplitudes as DC inputs and VMAG and
+VMID as outputs. Each stage limits its input amplitude as V_clip tanh(g A / V_clip), the couplings
+scale it, and each tap draws the mean current of the rectifier's two pairs over a sine of that
+amplitude, scaled to reach the full-scale current that a rectifier draws behind a limited stage.
+The noise at the taps adds in power at the input. The subtractor is R_out to VMID with the filter
+resistors and the ADC load. The `model` bench takes every parameter from ngspice runs of the blocks at
+the corner (the schematic chain for gains, couplings and tap noise, the stage types for clip, one
+rectifier for its law, the subtractor for R_out), sweeps the model, and runs the transistors'
+magnitude levels to compare the slopes. `make sweep` compares the model with the transistors in 1 dB
+steps; its results are in [the sweep record](sweeps.md).
+
+## Open rows
+
+The least V_DS of the rectifier's small devices while they conduct is 0.061 V at ss_cold against the
+project's own 0.15 V. Three attempts to raise it are recorded (doc/attempts/), and the stack below
+the subtractor's node X at 1.7 V leaves too little for four devices at 0.15 V each. The devices stay
+in moderate inversion with the output current they should carry, and every row of the specification
+is met at that corner, but the margin is small.
+
+One planted circuit fault, a rectifier pair drawn with its big and small devices swapped, is not caught
+by the function rows, because the two-point calibration absorbs the lost slope; the slope row catches it.
