@@ -35,8 +35,9 @@ XLOAD vmag vphs vphsn vmid 0 adc_load
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(phase) v(vmag) v(vmid) v(vphs) v(vphsn)
 * four levels and the lead-in, 32 cycles each: 351.6 us
-* 10 ns steps at most: at 40 ns the XOR's edges make the phase reading wander by 0.2 degree
-tran 10n 351.5u 0 10n
+* 40 ns steps at most: the XOR's edges then make the phase reading wander by about 0.2 degree, which a
+* 1 degree settling band allows; the phase bench, which reads the ripple row, runs at 10 ns
+tran 20n 351.5u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(step) v(ampa) v(ampb) v(phase) v(vmag) v(vmid) v(vphs) v(vphsn)

@@ -207,10 +207,14 @@ def values_csv(folder, drop=None):
             continue
         for corner, value in (("tt", 2.0 + index), ("ss_cold", 1.0 + index), ("ff_hot", 3.0 + index)):
             lines.append(f"{row},{corner},{value},dB,schematic")
-    for sample, value in enumerate((-0.1, 0.1, 0.3), start=1):
-        lines.append(f"channel_offset,tt_sample_{sample},{value},dB,schematic")
+    lines.append('channel_offset,"tt, 3sigma of 3 samples",-0.5,dB,schematic')
     with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
+    for sample, value in enumerate((-0.1, 0.1, 0.3), start=1):
+        sample_folder = os.path.join(folder, "spec", "offset", f"tt_sample_{sample}")
+        os.makedirs(sample_folder, exist_ok=True)
+        with open(os.path.join(sample_folder, "post.log"), "w") as handle:
+            handle.write(f"offset_db = {value}\n")
 
 
 def test_characteristics_table_takes_min_typical_and_max(tmp_path):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots from a signoff run folder (signoff run, or signoff sim --out)."""
 import argparse
+import csv
 import os
 import re
 import sys
@@ -390,17 +391,17 @@ CHARACTERISTICS = [
     ("vmag_settle", "VMAG settling to 0.1 dB after a 20 dB step", "extracted"),
     ("input_noise", "input noise density at 455 kHz", "extracted"),
     ("phase_linearity", "phase linearity error, 20 to 160 degrees", "extracted"),
-    ("phase_unequal", "phase reading shift, A at 100 uV and 100 mV against 10 mV", "extracted"),
+    ("phase_unequal", "phase reading shift at 80 degrees, A at 100 uV and 100 mV with B at 3 mV", "extracted"),
     ("phase_ripple", "VPHS - VPHSN ripple, one ADC sample", "extracted"),
     ("vphs_settle", "VPHS settling to 1 degree after a 90 degree step", "extracted"),
     ("offset_nominal", "channel offset with no mismatch, both at 1 mV", "extracted"),
     ("supply_current", "supply current", "extracted"),
     ("startup", "supply current 20 us after power-up", "extracted"),
     ("model_own_slope", "model slope", "model"),
-    ("model_slope", "model slope against the transistors' slope", "model"),
+    ("model_slope", "model slope against the transistors' slope, difference", "model"),
     ("model_range", "model ratio range with the noise floor", "model"),
 ]
-OFFSET_ROW = ("channel_offset", "channel offset, 3 sigma about the mean, 20 samples", "extracted")
+OFFSET_ROW = ("channel_offset", "channel offset, mean and 3 sigma about it, 20 mismatch samples at tt", "extracted")
 TABLE_START = "<!-- characteristics: written by tools/datasheet.py from a sign-off run -->"
 TABLE_END = "<!-- end of characteristics -->"
 
@@ -411,23 +412,24 @@ def row_values(run):
     if not os.path.exists(path):
         raise MeasureError(f"missing {path}")
     values, units = {}, {}
-    with open(path) as handle:
-        header = handle.readline().strip().split(",")
-        if header[:4] != ["row", "where", "value", "unit"]:
-            raise MeasureError(f"{path} has an unknown header: {','.join(header)}")
-        for line in handle:
-            fields = line.rstrip("\n").split(",")
-            if len(fields) < 4:
-                raise MeasureError(f"unparsed line in {path}: {line.strip()}")
-            try:
-                values.setdefault(fields[0], {})[fields[1]] = float(fields[2])
-            except ValueError:
-                raise MeasureError(f"unparsed value in {path}: {line.strip()}")
-            units[fields[0]] = fields[3]
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0][:4] != ["row", "where", "value", "unit"]:
+        raise MeasureError(f"{path} has an unknown header")
+    for fields in rows[1:]:
+        if len(fields) < 4:
+            raise MeasureError(f"unparsed line in {path}: {','.join(fields)}")
+        try:
+            values.setdefault(fields[0], {})[fields[1]] = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"unparsed value in {path}: {','.join(fields)}")
+        units[fields[0]] = fields[3]
     return values, units
 
 
 def figure_text(value):
+    if abs(value) >= 100:
+        return f"{value:.1f}"
     return f"{value:.3g}" if abs(value) >= 1 else f"{value:.2g}"
 
 
@@ -448,11 +450,9 @@ def characteristics(run, label):
             low, high = figure_text(min(found.values())), figure_text(max(found.values()))
         lines.append(f"| {words} | {low} | {figure_text(found['tt'])} | {high} | {units[row]} | {source} |")
     row, words, source = OFFSET_ROW
-    samples = [value for where, value in values.get(row, {}).items() if re.fullmatch(r"tt_sample_\d+", where)]
-    if len(samples) < 2:
-        raise MeasureError(f"the run has fewer than two samples of {row}")
-    mean, three_sigma = spread(np.array(samples))
-    lines.append(f"| {words} | {mean - three_sigma:+.2f} | {mean:+.2f} | {mean + three_sigma:+.2f} | {units[row]} | {source} |")
+    _, samples = sample_offsets(run)
+    mean, three_sigma = spread(samples)
+    lines.append(f"| {words} | {mean - three_sigma:+.2f} | {mean:+.2f} | {mean + three_sigma:+.2f} | dB | {source} |")
     lines += ["", TABLE_END]
     return "\n".join(lines)
 

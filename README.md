@@ -99,7 +99,10 @@ amplitude on the schematic at all 16 (-2.04 to +2.92 degrees). The headroom figu
 devices is 0.030 to 0.107 V there. Each crossing that failed before its fix (slope, node X, stage gain and
 clip) is a row of `signoff/crossed.toml`.
 
-![VMAG over the ratio](doc/magnitude_tt.png) ![VPHS - VPHSN over phase](doc/phase_tt.png)
+![VMAG over the ratio](doc/datasheet_vmag.png) ![VPHS - VPHSN over phase](doc/datasheet_phase.png)
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the IP for its users, with the
+characteristics over the three corners and the main curves.
 
 ## Use
 
@@ -107,6 +110,8 @@ clip) is a row of `signoff/crossed.toml`.
 make sim        # the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees, PNGs in build/sim/
 make check      # tests of the measurement code, the channel's GDS and extraction, then signoff run on every configuration in signoff/
 make crossings  # stage, loops, headroom, function and magnitude at the 16 crossings, outside CI
+make sweep      # the model at every corner and the transistors in 1 dB steps at typical, outside CI
+make datasheet  # the datasheet's plots and characteristics table from the last sign-off run (RUN=folder)
 ```
 
 `make bench B=NAME C=CORNER` runs one bench at one corner (`signoff sim`), `make layout` draws the channel
@@ -115,7 +120,8 @@ simulate, `make layout-png` remakes `doc/channel_layout.png` (it needs `$PYTHON_
 Python module), and `make gmid` remakes the gm/ID tables in `doc/gmid/` from the PDK's models.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together
-with ngspice and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off.
+with ngspice, OpenVAF (`make model` compiles `model/whilog.va` into `build/model/`) and the sky130A PDK
+under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which
 `make check` prints first. Python packages are in `requirements.txt`.
 
@@ -142,9 +148,10 @@ subtractor and the XOR are not drawn yet and are simulated as schematics.
 |---|---|
 | `netlist/` | one subcircuit a file: `lim_stage`, `ac_couple`, `rectifier`, `channel`, `subtractor`, `phase_xor`, `bias`, top `whilog` |
 | `layout/` | `channel.py`, the gdstk script that draws the channel |
-| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage`, `headroom`, `loops` and `channel`, and the stimulus and ADC-load fixtures |
-| `measure/` | Python measurements run as each bench's post (and the loop-gain command bench) |
-| `signoff/` | the locked limits (an equal copy), the configurations (`whilog`, `channel` as drawn, `crossed`), the open items, and `sweeps/crossings.toml` with the 16 crossings |
+| `model/` | `whilog.va`, the envelope model for OpenVAF |
+| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage`, `headroom`, `step`, `loops` and `channel`, the model's block decks (`model_chain`, `model_blocks`), and the stimulus and ADC-load fixtures |
+| `measure/` | Python measurements run as each bench's post, and the command benches of the bias loops and the model |
+| `signoff/` | the locked limits (an equal copy), the configurations (`whilog`, `channel` as drawn, `crossed`), the open items, and in `sweeps/` the 16 crossings and the model's fine sweep |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
-| `tools/` | the gm/ID table generator, the plot script, the layout PNG, the finger merger and the offset sensitivity run |
-| `doc/` | design notes, the design review table, gm/ID tables and plots |
+| `tools/` | the gm/ID table generator, the plot scripts (`plot.py` for `make sim`, `datasheet.py`), the layout PNG, the finger merger and the offset sensitivity run |
+| `doc/` | the datasheet and its plots, the sweep record, design notes, the design review table, gm/ID tables |

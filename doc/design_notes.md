@@ -263,3 +263,31 @@ pair exchanged, every tap loses most of its swing and the slope falls to about 1
 function bench calibrates at -20 and +20 dB and still reads within 0.55 to 0.62 dB. The fault stays in as a
 listed miss, the slope row catches it, and the function rows are guarded by a second fault that leaves one
 tap reading nothing (4.5 dB of read error at every corner).
+
+## Model
+
+**A sine law read the slope 21 % low.** The first model applied the rectifier's DC law, averaged over a
+sine, to each tap's peak amplitude. It read 135.8 mV/decade against the transistors' 172.0 at tt (model
+bench, schematic blocks, extracted whole). Cause: a limited stage's output is flat-topped, so a rectifier
+behind it spends less of each cycle near zero than a sine of the same peak would give, and draws 7.67 uA
+rather than the sine law's 6.4 uA at the clip level. Applying the limiters to the waveform point by point
+went 5.8 % the other way (181.6 mV/decade), because the stages' 3 MHz poles round the edges that an ideal
+limiter leaves square. Fix: a block transient measures the full-scale current of a rectifier behind a
+limited stage (`i_full`), and the model scales the sine law to reach it at the clip level. The model then
+reads 170.9 mV/decade, 0.64 % from the transistors (`signoff sim` of the model bench at tt).
+
+**Block sweeps took four minutes.** The DC sweeps of the rectifier law and the stage clip ran with the bias
+cell in the deck, and every sweep point fell back to gmin stepping (about 0.15 s a point). The chain's own
+operating point converges directly. Fix: the chain deck prints the bias cell's outputs, and the block deck
+holds them with sources, which brought all block runs to about 12 s a corner.
+
+**.noise refused its input source.** The chain deck's noise run stopped with "too many iterations" while its
+operating point and AC run were fine. The input source had no AC value. Fix: the AC drive moved onto the
+noise source itself, in the P leg only, which gives the same differential gains.
+
+**Short levels looked unsettled.** To keep the model bench near two minutes a corner, the transistors' levels
+were cut from 32 to 16 IF cycles. Every level then drifted 0.17 to 0.19 dB between its last two quarters,
+because the third quarter was still in the output filter's tail (about 2 cycles a time constant after the
+4-cycle ramp), though the slope read 172.004 against 172.028 mV/decade at 32 cycles. Fix: 18 cycles a level,
+and the check compares the two halves of the last quarter (0.025 dB at 16 cycles), whose common residue
+does not move the slope.

@@ -1,0 +1,49 @@
+# Sweep record
+
+`make sweep` runs the model bench at the three corners and then the fine sweep: the model against the
+transistors' magnitude levels in 1 dB steps from 100 uV to 100 mV at typical, with 32 IF cycles a level
+(`signoff/sweeps/fine.toml`). Neither runs in CI. The figures below are from one `make sweep` in the
+work tree at commit 0ff3b9c, with the channel extracted from its layout and the model's parameters from
+the schematic blocks.
+
+## Model at the three corners
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model slope, mV/decade | 170.93 | 169.31 | 173.60 |
+| transistors' slope, 18-cycle levels, mV/decade | 172.03 | 169.44 | 175.81 |
+| slope error, % (at most 3) | 0.63 | 0.07 | 1.26 |
+| largest level difference after the offset, dB | 0.32 | 0.15 | 0.50 |
+| model range with the noise floor, dB | 79 | 78 | 78 |
+| noise at the taps, input-referred, uV rms | 13.5 | 12.0 | 15.6 |
+
+The model's parameters at the three corners:
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| stage gains 1 to 8 in the chain, dB | 10.01, 9.78, 9.97, 9.89, 9.97, 9.89, 9.97, 9.89 | 10.17, 9.86, 10.05, 9.97, 10.05, 9.97, 10.04, 9.94 | 9.82, 9.64, 9.85, 9.76, 9.85, 9.76, 9.85, 9.78 |
+| input and interstage couplings, dB | -1.39, -0.27, -0.23, -0.23 | -1.27, -0.19, -0.17, -0.17 | -1.53, -0.38, -0.31, -0.31 |
+| clip, stage 1, 2 and 3 to 8, mV | 299, 298, 299 | 269, 268, 267 | 340, 340, 342 |
+| rectifier zero-input, tail and full-scale current, uA | 1.70, 8.10, 7.67 | 1.49, 7.29, 6.87 | 1.99, 9.20, 8.73 |
+| rectifier slope voltage, mV (fit error, % of swing) | 42.1 (0.14) | 36.7 (0.17) | 49.4 (0.16) |
+| R_out and filter resistance, kOhm | 14.34, 119.8 | 15.92, 132.5 | 12.69, 106.4 |
+
+## Fine sweep at typical
+
+The transistors' levels ran in 1 dB steps from 100 uV to 100 mV with B at 3 mV, 61 levels of 32 IF
+cycles each (about 25 minutes of one ngspice run), and each was refused unless its last two quarters
+agreed within 0.05 dB.
+
+| figure | value |
+|---|---|
+| transistors' slope, mV/decade | 172.17 |
+| model slope, mV/decade | 170.93 |
+| slope error, % (at most 3) | 0.72 |
+| transistors' log conformance over the 60 dB, dB | 0.28 |
+| largest level difference after the offset, dB (at most 1) | 0.33 |
+
+The model reads slightly low at the top of the range (-0.33 dB at 100 mV, -0.28 dB at 79 mV) and
+slightly high near 250 uV (+0.23 dB), so its slope is 0.7 % under the transistors'. The cause of
+the difference at the top was not looked into. The 1 dB steps show the transistors' log ripple at 0.28 dB,
+against 0.25 dB read from the 6 dB steps of the model bench's own run, so the 6 dB levels of the
+ratio_range row do not hide a larger ripple between them.
