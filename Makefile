@@ -52,10 +52,20 @@ bench: extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; the pending list is printed first
+# every configuration, whole; the pending list is printed first. The three runs go at once, so that the
+# drawn channel's and the crossings' runs fill the cores beside the long phase runs of the whole IP; each
+# run's report is printed when all have ended, and any run that fails fails the check.
+SIDE_JOBS ?= 2
 check: test extracted model
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); jobs=$(SIDE_JOBS); [ "$$name" = whilog ] && jobs=$(JOBS); \
+	  signoff run -j $$jobs $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # the shortest benches at the 16 crossings of process, supply, temperature and passives (add phase to
 # CROSSING_BENCHES for the XOR, about 10 CPU-minutes a corner);

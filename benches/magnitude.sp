@@ -43,6 +43,8 @@ wrdata magnitude.txt v(step) v(ampa) v(ampb) v(vmag) v(vmid)
 
 * noise at the stage 6 tap, integrated over the taps' band, for the noise shift of each level
 save all
+* ngspice runs .noise on Sparse 1.3 only, so the sign-off runs' KLU is set aside here
+option sparse
 noise v(xdut.xa.s6p, xdut.xa.s6n) v.xstim.vnz dec 20 1k 100meg
 setplot noise2
 print onoise_total > tapnoise.txt

@@ -5,10 +5,11 @@ whilog model parameters: stage gains and couplings in the chain, its sum node at
 * the schematic channel renamed channel_blocks, written by measure/model.py beside this deck
 .include channel_blocks.spice
 
-* supply and the bias cell on the bench current
+* supply and the bias cell on the bench current (measure/model.py sets ibench from the run)
+.param ibench=10u
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-IBIAS VDD IBIAS 10u
+IBIAS VDD IBIAS {ibench}
 XBIAS IBIAS NBS NBR VCM VCAS VMID VDD VSS bias
 
 * the chain, driven through 1 kOhm a side; the sum into a lvt diode like the mirror input,
@@ -70,6 +71,8 @@ let gain8 = s8/s7
 print couple_in gain1 gain2 couple3 gain3 gain4 couple5 gain5 gain6 couple7 gain7 gain8
 
 * noise at the stage 6 tap, integrated over the taps' band, referred to the input by the gain at 455 kHz
+* ngspice runs .noise on Sparse 1.3 only, so the sign-off runs' KLU is set aside here
+option sparse
 noise v(xch.s6p, xch.s6n) VNZ dec 20 1k 100meg
 setplot noise2
 print onoise_total > tapnoise.txt

@@ -21,6 +21,8 @@ XLOAD vmag vphs vphsn vmid 0 adc_load
 set num_threads=1
 
 * taken at stage 4's output, where four stages of gain make later noise negligible
+* ngspice runs .noise on Sparse 1.3 only, so the sign-off runs' KLU is set aside here
+option sparse
 noise v(xdut.xa.s4p, xdut.xa.s4n) VIN dec 1 455k 455k 1
 setplot noise1
 print all > noise.txt

@@ -159,6 +159,14 @@ def subtractor(values, adc_ohms=ADC_OHMS, step=STEP_AMPS):
     return {"mirror": mirror, "r_out": r_out, "r_filter": r_filter}
 
 
+def bench_current():
+    """IBIAS of the run: the row's ibench where it sets one, else 10 uA as in the benches."""
+    value = os.environ.get("SIGNOFF_IBENCH", "10u")
+    if not re.fullmatch(r"\d+(\.\d+)?u", value):
+        raise MeasureError(f"unreadable bench current {value}")
+    return value
+
+
 def block_parameters(folder, header, netlist):
     """Every parameter of the model from two decks: the schematic chain (gains, couplings, its sum
     node at rest, tap noise), then the stage types' clip, the rectifier law and the subtractor."""
@@ -168,6 +176,7 @@ def block_parameters(folder, header, netlist):
         handle.write(channel)
     with open(CHAIN) as handle:
         text = bench_deck(handle.read(), header, netlist)
+    text = text.replace("\n.control", f"\n.param ibench={bench_current()}\n.control", 1)
     with open(os.path.join(folder, "model_chain.sp"), "w") as handle:
         handle.write(text)
     bias_names = ["vsum_rest", "nbs_v", "nbr_v", "vcm_v", "vmid_v"]
@@ -278,7 +287,7 @@ def transistor_levels(folder, header, netlist, fine=False):
     if "\n.control" not in text:
         raise MeasureError(f"{MAGNITUDE} has no control section")
     overrides = ".param stepdb=1 levels=61" if fine else f".param cycles={LEVEL_CYCLES}"
-    text = text.replace("\n.control", f"\n{overrides}\n.control", 1)
+    text = text.replace("\n.control", f"\n{overrides} ibench={bench_current()}\n.control", 1)
     with open(os.path.join(folder, "magnitude.sp"), "w") as handle:
         handle.write(text)
     run_ngspice(folder, "magnitude.sp", "magnitude.log")

@@ -165,3 +165,13 @@ def test_compare_levels_removes_the_offset_and_reads_the_shape(tmp_path):
     figures = model.compare_levels(str(tmp_path), amplitude, relative, levels, bent)
     assert 0.8 < figures["model_level_error_db"] < 1.2
     assert (tmp_path / "compare.txt").read_text().startswith("ampa transistor model error_db\n")
+
+
+def test_bench_current_follows_the_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IBENCH", raising=False)
+    assert model.bench_current() == "10u"
+    monkeypatch.setenv("SIGNOFF_IBENCH", "8u")
+    assert model.bench_current() == "8u"
+    monkeypatch.setenv("SIGNOFF_IBENCH", "8 uA")
+    with pytest.raises(MeasureError):
+        model.bench_current()

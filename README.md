@@ -41,11 +41,12 @@ and tail units interleaved, p+ guard rings, and the MIM capacitors in a band abo
 
 ## Results
 
-The figures are from `.ci/run` in a fresh clone of commit 023eacc (`signoff run` on every configuration),
-which ended in SIGNOFF OPEN for the whole IP (only the model's rows open) and SIGNOFF PASS for the drawn
-channel and for the crossed corners. The channel is simulated as extracted from its layout; the bias cell,
-the subtractor and the XOR are schematics. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap
-high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
+The figures are from `.ci/run` in a fresh clone of commit COMMIT (`signoff run` on every configuration),
+which ended in SIGNOFF OPEN for the whole IP and SIGNOFF PASS for the drawn channel and for the crossed
+corners. What stays open is the headroom row, out of reach after three recorded attempts, and one planted
+fault that the function rows do not catch (a listed miss, caught by the slope row). The channel is simulated
+as extracted from its layout; the bias cell, the subtractor and the XOR are schematics. Corners: tt (1.8 V,
+27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -58,7 +59,8 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
 | channel_offset, 20 mismatch samples at 1 mV | within +/-1 dB, 3-sigma | -0.52 to +0.49 dB | | | met |
 | supply_current | at most 3.6 mA | 1.50 mA | | | met |
 | startup, 20 us after the ramp | at least 0.5 mA | 1.09 mA | 0.91 mA | 1.36 mA | met |
-| model_slope, model_range | | | | | model not built |
+| model_slope, the model's slope against the transistors' | at most 3 % | 0.63 % | 0.07 % | 1.26 % | met (model) |
+| model_range, with the noise floor (stretch) | at least 70 dB | 79 dB | | | met (model) |
 
 The project's own rows:
 
@@ -67,19 +69,27 @@ The project's own rows:
 | magnitude_ripple, one ADC sample of VMAG - VMID | at most 0.2 dB | 0.083 | 0.050 | 0.140 | met |
 | phase_ripple, one ADC sample of VPHS - VPHSN | at most 1 degree | 0.42 | 0.25 | 0.74 | met |
 | phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | 1.19 | 2.91 | 1.11 | met |
+| vmag_settle, vphs_settle, after a 20 dB and a 90 degree step | at most 50 us | 30.1, 28.7 | 35.7, 32.4 | 26.8, 24.3 | met |
+| model_own_slope, the model's slope | 160 to 190 mV/decade | 170.9 | 169.3 | 173.6 | met (model) |
 | stage gain, stages 3 to 8 / 1 / 2 | 9.75 to 10.25 dB | 9.94 / 9.99 / 9.92 | 9.93 / 10.05 / 9.92 | 9.91 / 9.88 / 9.87 | met |
 | stage clip, stages 3 to 8 / 1 / 2 | 250 to 350 mV | 299 / 299 / 298 | 267 / 269 / 268 | 342 / 340 / 340 | met |
 | headroom_vds, least V_DS of a stacked device while it conducts | at least 0.15 V | | 0.061 V | | out of reach |
 | headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.712 to 1.264 V | | met |
 | offset_nominal, no mismatch | within +/-0.05 dB | +0.013 dB | | | met |
 | range_noise, range with the taps' noise shift | at least 60 dB | 60 | 60 | 60 | met |
-| slope_ibias, IBIAS at 8 and 12 uA | 160 to 190 mV/decade | 172.0 | 169.4 | 175.8 | met |
+| slope_ibias, IBIAS at 8 and 12 uA (the model bench's transistor levels) | 160 to 190 mV/decade | SIBT | SIBS | SIBF | met |
 | bias loops: constant-gm and V_EB/R loop gain | below 1 | 0.41, 0.09 | 0.42, 0.07 | 0.41, 0.12 | met |
 | bias loops: NBS and NBR replica phase margin | at least 60 degrees | 82, 81 | 82, 80 | 82, 86 | met |
 | bias_nbr_ir, NBR unit x 15 kOhm | 59.4 to 61.8 mV | 60.5 | 60.2 | 61.0 | met |
 | vmid_centre, vmid_load | +/-40 mV, at most 20 mV | -1, 15 | -14, 17 | 16, 13 | met |
 | bias_off, supply current with IBIAS removed | at most 100 uA | 0.06 uA | 0.001 uA | 4.5 uA | met |
 | channel_slope (channel alone, signoff/channel.toml) | 160 to 190 mV/decade | | 172.8 to 177.6 | | met |
+
+The model (`model/whilog.va`, see the datasheet) takes every parameter from ngspice runs of the blocks at
+the corner and is compared with the transistors' magnitude levels at the same corner by the `model` bench.
+Its planted fault, the standard stage's load resistors drawn at stage 2's length, moves the model's slope
+to 214.7 mV/decade and is caught by model_own_slope. `make sweep` records the model at every corner and
+against the transistors in 1 dB steps in [doc/sweeps.md](doc/sweeps.md).
 
 The channel offset's breakdown by device group is in `doc/design_notes.md`; after the rectifier tails were
 resized, the stage tails are the largest group. The channel passes DRC in both decks and LVS, and its planted

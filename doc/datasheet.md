@@ -51,7 +51,8 @@ rises, and is near zero at equal amplitudes. The slope and intercept move with t
 percent, so a system reads the ratio after a two-point calibration at two known ratios (the function
 rows use -20 and +20 dB); the read error that is left is the log conformance.
 
-VPHS - VPHSN is a straight line in the phase from 20 to 160 degrees, about 4.8 mV a degree at typical.
+VPHS - VPHSN rises in a straight line with the phase from 20 to 160 degrees, about 4.8 mV a degree at
+typical, and crosses zero near 90 degrees.
 The XOR cannot tell a lead from a lag, so the phase reads from 0 to 180 degrees; a system that needs the
 sign adds a quadrature measurement.
 
