@@ -83,7 +83,7 @@ sweep: extracted model
 RUN ?= build/signoff/whilog
 LABEL ?= signoff run in $(RUN)
 datasheet: layout-png
-	$(PYTHON) tools/datasheet.py $(RUN) doc --label "$(LABEL)"
+	$(PYTHON) tools/datasheet.py $(RUN) doc --label "$(LABEL)" --table doc/datasheet.md
 
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid

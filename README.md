@@ -41,7 +41,7 @@ and tail units interleaved, p+ guard rings, and the MIM capacitors in a band abo
 
 ## Results
 
-The figures are from `.ci/run` in a fresh clone of commit COMMIT (`signoff run` on every configuration),
+The figures are from `.ci/run` in a fresh clone of commit 99148f5 (`signoff run` on every configuration, 29.4 minutes on 8 cores),
 which ended in SIGNOFF OPEN for the whole IP and SIGNOFF PASS for the drawn channel and for the crossed
 corners. What stays open is the headroom row, out of reach after three recorded attempts, and one planted
 fault that the function rows do not catch (a listed miss, caught by the slope row). The channel is simulated
@@ -51,7 +51,7 @@ as extracted from its layout; the bias cell, the subtractor and the XOR are sche
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_typical, read error after two-point calibration | at most 1 dB | 0.078 dB | | | met |
-| function, the same at every corner | at most 1 dB | 0.078 dB | 0.104 dB | 0.077 dB | met |
+| function, the same at every corner | at most 1 dB | 0.078 dB | 0.104 dB | 0.076 dB | met |
 | ratio_range, 100 uV to 100 mV against 3 mV | at least 60 dB | 60 dB | 60 dB | 60 dB | met |
 | slope | 160 to 190 mV/decade | 172.0 | 169.5 | 175.8 | met |
 | input_noise at 455 kHz | at most 15 nV/rtHz | 11.7 | 10.8 | 12.8 | met |
@@ -66,10 +66,10 @@ The project's own rows:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| magnitude_ripple, one ADC sample of VMAG - VMID | at most 0.2 dB | 0.083 | 0.050 | 0.140 | met |
+| magnitude_ripple, one ADC sample of VMAG - VMID | at most 0.2 dB | 0.083 | 0.050 | 0.142 | met |
 | phase_ripple, one ADC sample of VPHS - VPHSN | at most 1 degree | 0.42 | 0.25 | 0.74 | met |
 | phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | 1.19 | 2.91 | 1.11 | met |
-| vmag_settle, vphs_settle, after a 20 dB and a 90 degree step | at most 50 us | 30.1, 28.7 | 35.7, 32.4 | 26.8, 24.3 | met |
+| vmag_settle, vphs_settle, after a 20 dB and a 90 degree step | at most 50 us | 30.1, 27.8 | 35.7, 32.3 | 26.8, 24.3 | met |
 | model_own_slope, the model's slope | 160 to 190 mV/decade | 170.9 | 169.3 | 173.6 | met (model) |
 | stage gain, stages 3 to 8 / 1 / 2 | 9.75 to 10.25 dB | 9.94 / 9.99 / 9.92 | 9.93 / 10.05 / 9.92 | 9.91 / 9.88 / 9.87 | met |
 | stage clip, stages 3 to 8 / 1 / 2 | 250 to 350 mV | 299 / 299 / 298 | 267 / 269 / 268 | 342 / 340 / 340 | met |
@@ -77,13 +77,13 @@ The project's own rows:
 | headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.712 to 1.264 V | | met |
 | offset_nominal, no mismatch | within +/-0.05 dB | +0.013 dB | | | met |
 | range_noise, range with the taps' noise shift | at least 60 dB | 60 | 60 | 60 | met |
-| slope_ibias, IBIAS at 8 and 12 uA (the model bench's transistor levels) | 160 to 190 mV/decade | SIBT | SIBS | SIBF | met |
+| slope_ibias, IBIAS at 8 and 12 uA (the model bench's transistor levels) | 160 to 190 mV/decade | 172.0, 172.0 | 169.5, 169.4 | 175.8, 175.8 | met |
 | bias loops: constant-gm and V_EB/R loop gain | below 1 | 0.41, 0.09 | 0.42, 0.07 | 0.41, 0.12 | met |
 | bias loops: NBS and NBR replica phase margin | at least 60 degrees | 82, 81 | 82, 80 | 82, 86 | met |
 | bias_nbr_ir, NBR unit x 15 kOhm | 59.4 to 61.8 mV | 60.5 | 60.2 | 61.0 | met |
 | vmid_centre, vmid_load | +/-40 mV, at most 20 mV | -1, 15 | -14, 17 | 16, 13 | met |
 | bias_off, supply current with IBIAS removed | at most 100 uA | 0.06 uA | 0.001 uA | 4.5 uA | met |
-| channel_slope (channel alone, signoff/channel.toml) | 160 to 190 mV/decade | | 172.8 to 177.6 | | met |
+| channel_slope (channel alone, signoff/channel.toml) | 160 to 190 mV/decade | 174.5 | 172.8 | 177.6 | met |
 
 The model (`model/whilog.va`, see the datasheet) takes every parameter from ngspice runs of the blocks at
 the corner and is compared with the transistors' magnitude levels at the same corner by the `model` bench.

@@ -67,9 +67,35 @@ Every figure comes from ngspice on the transistors, with the channel as extracte
 estimated wire loads, unless it is marked model. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The
 input noise is from `.noise`, because ngspice's devices are silent in a transient, with the bodies of
-the input bias resistors added by hand, because the kit's model leaves them silent.
+the input bias resistors added by hand, because the kit's model leaves them silent. The ratio range is
+read over the specification's levels, 100 uV to 100 mV against 3 mV, so 60 dB is the most it can show;
+the model's sweep, which goes from 1 uV to 1 V, puts the range with the noise floor at 78 to 79 dB.
 
 <!-- characteristics: written by tools/datasheet.py from a sign-off run -->
+
+From the clean-clone CI run at 99148f5. Typical is tt; minimum and maximum are over tt, ss_cold and ff_hot.
+
+| characteristic | min | typ | max | unit | from |
+|---|---|---|---|---|---|
+| ratio range within +/-1 dB | 60 | 60 | 60 | dB | extracted |
+| slope | 169.5 | 172.0 | 175.8 | mV/decade | extracted |
+| ratio read error after a two-point calibration, -14 to +14 dB | 0.076 | 0.078 | 0.1 | dB | extracted |
+| ratio range with the tap noise added | 60 | 60 | 60 | dB | extracted |
+| VMAG ripple, one ADC sample | 0.05 | 0.083 | 0.14 | dB | extracted |
+| VMAG settling to 0.1 dB after a 20 dB step | 26.8 | 30.1 | 35.7 | us | extracted |
+| input noise density at 455 kHz | 10.8 | 11.7 | 12.8 | nV/rtHz | extracted |
+| phase linearity error, 20 to 160 degrees | 0.06 | 0.07 | 0.084 | degree | extracted |
+| phase reading shift at 80 degrees, A at 100 uV and 100 mV with B at 3 mV | 1.11 | 1.19 | 2.91 | degree | extracted |
+| VPHS - VPHSN ripple, one ADC sample | 0.25 | 0.42 | 0.74 | degree | extracted |
+| VPHS settling to 1 degree after a 90 degree step | 24.3 | 27.8 | 32.3 | us | extracted |
+| channel offset with no mismatch, both at 1 mV |  | 0.013 |  | dB | extracted |
+| supply current |  | 1.5 |  | mA | extracted |
+| supply current 20 us after power-up | 0.91 | 1.09 | 1.36 | mA | extracted |
+| model slope | 169.3 | 170.9 | 173.6 | mV/decade | model |
+| model slope against the transistors' slope, difference | 0.073 | 0.63 | 1.26 | % | model |
+| model ratio range with the noise floor |  | 79 |  | dB | model |
+| channel offset, mean and 3 sigma about it, 20 mismatch samples at tt | -0.52 | -0.01 | +0.49 | dB | extracted |
+
 <!-- end of characteristics -->
 
 ## Curves
@@ -116,7 +142,7 @@ steps; its results are in [the sweep record](sweeps.md).
 ## Open rows
 
 The least V_DS of the rectifier's small devices while they conduct is 0.061 V at ss_cold against the
-project's own 0.15 V. Three attempts to raise it are recorded (doc/attempts/), and the stack below
+project's own 0.15 V (the same run). Three attempts to raise it are recorded (doc/attempts/), and the stack below
 the subtractor's node X at 1.7 V leaves too little for four devices at 0.15 V each. The devices stay
 in moderate inversion with the output current they should carry, and every row of the specification
 is met at that corner, but the margin is small.

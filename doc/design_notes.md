@@ -291,3 +291,14 @@ because the third quarter was still in the output filter's tail (about 2 cycles 
 4-cycle ramp), though the slope read 172.004 against 172.028 mV/decade at 32 cycles. Fix: 18 cycles a level,
 and the check compares the two halves of the last quarter (0.025 dB at 16 cycles), whose common residue
 does not move the slope.
+
+## Sign-off run
+
+**CI took 39 minutes.** With the model and step benches and the model's fault added, `.ci/run` on a clean
+clone took 2365 s on 8 cores (at e09d6e9). The three configurations ran one after another, so the channel's
+and the crossings' runs (about 10 minutes) held up the whole IP's, and the six runs of the slope against
+IBIAS (the magnitude bench at 8 and 12 uA, 5.8 minutes each) came last. Fix: `make check` starts the three
+runs at once (the side ones on 2 cores each), every simulation uses KLU (the magnitude deck read the same
+to seven digits and ran 16 % faster on a 150 us run), with `.noise` switched back to Sparse 1.3 because
+ngspice refuses it on KLU, and slope_ibias reads the transistors' slope from the model bench's 18-cycle
+levels (172.046 against 172.047 mV/decade at tt and 8 uA).
