@@ -44,7 +44,10 @@ and tail units interleaved, p+ guard rings, and the MIM capacitors in a band abo
 The figures are from `.ci/run` in a fresh clone of commit 99148f5 (`signoff run` on every configuration, 29.4 minutes on 8 cores),
 which ended in SIGNOFF OPEN for the whole IP and SIGNOFF PASS for the drawn channel and for the crossed
 corners. What stays open is the headroom row, out of reach after three recorded attempts, and one planted
-fault that the function rows do not catch (a listed miss, caught by the slope row). The channel is simulated
+fault that the function rows do not catch (a listed miss, caught by the slope row). With the release bars
+(`signoff run signoff/whilog.toml --release`, run on commit 339dca3) the whole IP reads SIGNOFF FAIL,
+because a release admits an open row only when it is out of reach, and the listed fault miss is not a row
+of that kind; the headroom row stands there as out of reach. The channel is simulated
 as extracted from its layout; the bias cell, the subtractor and the XOR are schematics. Corners: tt (1.8 V,
 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
 
@@ -118,7 +121,7 @@ characteristics over the three corners and the main curves.
 
 ```
 make sim        # the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees, PNGs in build/sim/
-make check      # tests of the measurement code, the channel's GDS and extraction, then signoff run on every configuration in signoff/
+make check      # tests of the measurement code, the channel's GDS and extraction, the model, then signoff run on every configuration in signoff/ at once
 make crossings  # stage, loops, headroom, function and magnitude at the 16 crossings, outside CI
 make sweep      # the model at every corner and the transistors in 1 dB steps at typical, outside CI
 make datasheet  # the datasheet's plots and characteristics table from the last sign-off run (RUN=folder)

@@ -52,9 +52,8 @@ percent, so a system reads the ratio after a two-point calibration at two known 
 rows use -20 and +20 dB); the read error that is left is the log conformance.
 
 VPHS - VPHSN rises in a straight line with the phase from 20 to 160 degrees, about 4.8 mV a degree at
-typical, and crosses zero near 90 degrees.
-The XOR cannot tell a lead from a lag, so the phase reads from 0 to 180 degrees; a system that needs the
-sign adds a quadrature measurement.
+typical, and crosses zero near 90 degrees. The XOR cannot tell a lead from a lag, so the phase reads
+from 0 to 180 degrees, and a system that needs the sign adds a quadrature measurement.
 
 Both outputs are filtered for a single ADC sample: the ripple at twice the IF stays under 0.2 dB on
 VMAG and 1 degree on the phase at every corner, so no averaging is needed. After a step they settle
@@ -142,10 +141,9 @@ steps; its results are in [the sweep record](sweeps.md).
 ## Open rows
 
 The least V_DS of the rectifier's small devices while they conduct is 0.061 V at ss_cold against the
-project's own 0.15 V (the same run). Three attempts to raise it are recorded (doc/attempts/), and the stack below
-the subtractor's node X at 1.7 V leaves too little for four devices at 0.15 V each. The devices stay
-in moderate inversion with the output current they should carry, and every row of the specification
-is met at that corner, but the margin is small.
+project's own 0.15 V, in the run of the table above. Three attempts to raise it are recorded
+(doc/attempts/), and the stack below the subtractor's node X at 1.7 V leaves too little for four devices
+at 0.15 V each. Every row of the specification is met at that corner, but the margin is small.
 
 One planted circuit fault, a rectifier pair drawn with its big and small devices swapped, is not caught
 by the function rows, because the two-point calibration absorbs the lost slope; the slope row catches it.
