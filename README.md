@@ -44,7 +44,7 @@ and tail units interleaved, p+ guard rings, and the MIM capacitors in a band abo
 The figures are from `.ci/run` in a fresh clone of commit 99148f5 (`signoff run` on every configuration, 29.4 minutes on 8 cores),
 which ended in SIGNOFF OPEN for the whole IP and SIGNOFF PASS for the drawn channel and for the crossed
 corners. What stays open is the headroom row, out of reach after three recorded attempts, and one planted
-fault that the function rows do not catch (a listed miss, caught by the slope row). With the release bars
+fault that the function rows do not catch (a listed miss, caught by the channel's slope row). With the release bars
 (`signoff run signoff/whilog.toml --release`, run on commit 339dca3) the whole IP reads SIGNOFF FAIL,
 because a release admits an open row only when it is out of reach, and the listed fault miss is not a row
 of that kind; the headroom row stands there as out of reach. The channel is simulated

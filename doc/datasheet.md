@@ -146,4 +146,4 @@ project's own 0.15 V, in the run of the table above. Three attempts to raise it 
 at 0.15 V each. Every row of the specification is met at that corner, but the margin is small.
 
 One planted circuit fault, a rectifier pair drawn with its big and small devices swapped, is not caught
-by the function rows, because the two-point calibration absorbs the lost slope; the slope row catches it.
+by the function rows, because the two-point calibration absorbs the lost slope; the channel's slope row catches it (10.1 mV/decade).

@@ -301,4 +301,8 @@ IBIAS (the magnitude bench at 8 and 12 uA, 5.8 minutes each) came last. Fix: `ma
 runs at once (the side ones on 2 cores each), every simulation uses KLU (the magnitude deck read the same
 to seven digits and ran 16 % faster on a 150 us run), with `.noise` switched back to Sparse 1.3 because
 ngspice refuses it on KLU, and slope_ibias reads the transistors' slope from the model bench's 18-cycle
-levels (172.046 against 172.047 mV/decade at tt and 8 uA).
+levels (172.046 against 172.047 mV/decade at tt and 8 uA). That run took 29.4 minutes (99148f5), and the
+next 30.9 (dd46660): its faults took 471 s, the last of them the swapped rectifier pair on the whole IP's
+magnitude bench (about 5 minutes, started last, with the other cores idle). Fix: that fault is judged by
+the channel's own slope row (signoff/channel.toml on the schematic, 26 s, 10.1 mV/decade), and the model's
+fault, now the longest, is listed first.
