@@ -76,18 +76,25 @@ def opened_copy(text, loop, device, terminal, cell="bias"):
     return "\n".join([f".subckt {cell}_{loop} {' '.join(ports)} {extra} loop_input"] + copy + [f".ends {cell}_{loop}"])
 
 
-def deck(template, header, netlist):
-    """The bench with the run's models and cells; the bias cell comes from the run's netlist and the
-    other blocks from netlist/."""
+def deck(template, header, netlist, replace=None):
+    """The bench with the run's models and cells. Includes of ../ paths go to the project's files,
+    except those whose name REPLACE maps to another path or to None (dropped: by default bias.spice,
+    since the bias cell comes from the run's netlist); includes of a bench fixture go to benches/."""
+    replace = {"bias.spice": None} if replace is None else replace
     lines = template.splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
         match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
         if match and match.group(1).startswith("../"):
             path = os.path.normpath(os.path.join(ROOT, "benches", match.group(1)))
-            if os.path.basename(path) == "bias.spice":
-                continue
+            name = os.path.basename(path)
+            if name in replace:
+                if replace[name] is None:
+                    continue
+                path = replace[name]
             line = f".include {path}"
+        elif match and not os.path.isabs(match.group(1)) and os.path.exists(os.path.join(ROOT, "benches", match.group(1))):
+            line = f".include {os.path.join(ROOT, 'benches', match.group(1))}"
         out.append(line)
     return "\n".join(out) + "\n"
 

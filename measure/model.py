@@ -10,7 +10,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from measure.levels import level_spans, local_slopes, read_levels, settled
-from measure.loops import SPICEINIT, subckt
+from measure.loops import SPICEINIT, deck, subckt
+from measure.loops import printed as loop_printed
 from measure.magnitude import longest_run, tap_noise_rms
 from measure.waves import MeasureError, line_fit, load, report, window_mean
 
@@ -38,16 +39,9 @@ QUADRATURE = 32
 # the subtractor's test step on each sum
 STEP_AMPS = 10e-6
 
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-
-
 def printed(log, names):
     """Values that ngspice printed as 'name = value'; every name must be there."""
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*" + NUMBER + r"\s*$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    values = loop_printed(log)
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"ngspice printed no {', '.join(missing)}")
@@ -65,24 +59,11 @@ def run_ngspice(folder, deck, log):
 
 
 def bench_deck(template, header, netlist, top=None):
-    """A bench deck with the run's models and cells. Includes of netlist/ go to the schematic
-    sub-blocks, except whilog.spice, which becomes TOP (its top cell alone, the rest being the run's
-    cells); includes of benches/ go to their absolute paths."""
-    lines = template.splitlines()
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and match.group(1).startswith("../"):
-            path = os.path.normpath(os.path.join(ROOT, "benches", match.group(1)))
-            if os.path.basename(path) == "whilog.spice":
-                if top is None:
-                    raise MeasureError("the deck includes the whole IP but no top cell was given")
-                path = top
-            line = f".include {path}"
-        elif match and not os.path.isabs(match.group(1)) and os.path.exists(os.path.join(ROOT, "benches", match.group(1))):
-            line = f".include {os.path.join(ROOT, 'benches', match.group(1))}"
-        out.append(line)
-    return "\n".join(out) + "\n"
+    """A bench deck with the run's models and cells, whose whilog.spice include becomes TOP (the top
+    cell alone, the rest being the run's cells); the other blocks come from netlist/."""
+    if top is None and re.search(r"^\.include\s+\S*whilog\.spice", template, re.IGNORECASE | re.MULTILINE):
+        raise MeasureError("the deck includes the whole IP but no top cell was given")
+    return deck(template, header, netlist, {} if top is None else {"whilog.spice": top})
 
 
 def renamed_channel(text):
