@@ -91,7 +91,8 @@ The project's own rows:
 The model (`model/whilog.va`, see the datasheet) takes every parameter from ngspice runs of the blocks at
 the corner and is compared with the transistors' magnitude levels at the same corner by the `model` bench.
 Its planted fault, the standard stage's load resistors drawn at stage 2's length, moves the model's slope
-to 214.7 mV/decade and is caught by model_own_slope. `make sweep` records the model at every corner and
+to 214.7 mV/decade in its own run (`signoff sim` of the model bench on the patched schematic at tt) and
+is caught by model_own_slope. `make sweep` records the model at every corner and
 against the transistors in 1 dB steps in [doc/sweeps.md](doc/sweeps.md).
 
 The channel offset's breakdown by device group is in `doc/design_notes.md`; after the rectifier tails were

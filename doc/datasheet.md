@@ -46,13 +46,13 @@ VPHS - VPHSN.
 
 ## Using the outputs
 
-VMAG - VMID rises by the slope, about 172 mV a decade (8.6 mV a dB) at typical, as the ratio A/B
+VMAG - VMID rises by the slope, about 172 mV a decade (8.6 mV a dB) at typical in the run of the table below, as the ratio A/B
 rises, and is near zero at equal amplitudes. The slope and intercept move with the corner by a few
 percent, so a system reads the ratio after a two-point calibration at two known ratios (the function
 rows use -20 and +20 dB); the read error that is left is the log conformance.
 
 VPHS - VPHSN rises in a straight line with the phase from 20 to 160 degrees, about 4.8 mV a degree at
-typical, and crosses zero near 90 degrees. The XOR cannot tell a lead from a lag, so the phase reads
+typical in the same run, and crosses zero near 90 degrees. The XOR cannot tell a lead from a lag, so the phase reads
 from 0 to 180 degrees, and a system that needs the sign adds a quadrature measurement.
 
 Both outputs are filtered for a single ADC sample: the ripple at twice the IF stays under 0.2 dB on
@@ -68,7 +68,8 @@ estimated wire loads, unless it is marked model. Corners: tt (1.8 V, 27 C), ss_c
 input noise is from `.noise`, because ngspice's devices are silent in a transient, with the bodies of
 the input bias resistors added by hand, because the kit's model leaves them silent. The ratio range is
 read over the specification's levels, 100 uV to 100 mV against 3 mV, so 60 dB is the most it can show;
-the model's sweep, which goes from 1 uV to 1 V, puts the range with the noise floor at 78 to 79 dB.
+the model's sweep, which goes from 1 uV to 1 V, puts the range with the noise floor at 78 to 79 dB over the three corners (`make sweep`, see the sweep
+record).
 
 <!-- characteristics: written by tools/datasheet.py from a sign-off run -->
 
@@ -146,4 +147,5 @@ project's own 0.15 V, in the run of the table above. Three attempts to raise it 
 at 0.15 V each. Every row of the specification is met at that corner, but the margin is small.
 
 One planted circuit fault, a rectifier pair drawn with its big and small devices swapped, is not caught
-by the function rows, because the two-point calibration absorbs the lost slope; the channel's slope row catches it (10.1 mV/decade).
+by the function rows, because the two-point calibration absorbs the lost slope; the channel's slope row catches it (10.1 mV/decade in the fault's run of the
+sign-off at a2d7b61).
