@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 B ?= function
 C ?= tt
 
-.PHONY: all setup layout extracted model layout-png sim bench test check crossings sweep datasheet gmid clean
+.PHONY: all setup layout extracted model layout-png sim bench test check crossings sweep trim-drift adc datasheet gmid clean
 
 all: check
 
@@ -39,11 +39,13 @@ build/model/whilog.osdi: model/whilog.va
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/channel.gds doc/channel_layout.png
 
-# the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees.
-# signoff sim exits non-zero on a missed row; the plots still need every level, so a failed run stops there.
+# the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees, the two
+# benches at once. signoff sim exits non-zero on a missed row; the plots still need every level, so a
+# failed run stops there.
 sim: setup extracted
-	-signoff sim signoff/whilog.toml function --corner tt
-	-signoff sim signoff/whilog.toml phase --corner tt
+	-signoff sim signoff/whilog.toml function --corner tt > build/sim_function.log 2>&1 & \
+	signoff sim signoff/whilog.toml phase --corner tt > build/sim_phase.log 2>&1; wait
+	cat build/sim_function.log build/sim_phase.log
 	$(PYTHON) tools/plot.py build/signoff/whilog.sim.function/spec/function/tt build/signoff/whilog.sim.phase/spec/phase/tt build/sim
 
 bench: extracted
@@ -78,6 +80,16 @@ crossings: extracted
 sweep: extracted model
 	-signoff sim signoff/whilog.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/sweep/model
 	-signoff sim signoff/sweeps/fine.toml model_fine --corner tt --out build/sweep/fine
+
+# five mismatch samples trimmed at 27 C and read at -20 and 85 C with the same code, outside CI (about
+# 25 CPU-minutes); the results are kept in doc/sweeps.md
+trim-drift: extracted
+	-signoff sim signoff/sweeps/trim_drift.toml trim_drift --corner tt --samples 5 -j 5 --out build/trim_drift
+
+# what a SAR ADC's 2 pF sampling capacitor reads of VMAG and VPHS at the three corners, for the
+# datasheet's ADC interface (about 4 CPU-minutes a corner)
+adc: extracted
+	-signoff sim signoff/sweeps/adc.toml adc_sample --corner tt,ss_cold,ff_hot -j 3 --out build/adc
 
 # the datasheet's plots from a sign-off run (by default the last `make check`) and the drawn channel
 RUN ?= build/signoff/whilog

@@ -22,9 +22,10 @@ BAMPB ampb 0 V = ref
 BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - (v(step)+1)*level)
 XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
-XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
+XDUT inap inan inbp inbn vmag vphs vphsn vmid psign 0 0 0 0 0 0 ibias vdd 0 whilog
 
 XLOAD vmag vphs vphsn vmid 0 adc_load
+CPSIGN psign 0 1p
 
 .control
 set num_threads=1

@@ -48,7 +48,7 @@ XFF3P F2P F3P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XFF3N F2N F3N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * subtractor with the ADC load; IA and IB are sunk as the channels' cascodes sink them
-XSUB IA IB VMAG VMID NBS VDD VSS subtractor
+XSUB IA IB VMAG VMID NBR VDD VSS subtractor
 XADC VMAG VPHSA VPHSB VMID VSS adc_load
 RPHSA VPHSA VMID 1meg
 RPHSB VPHSB VMID 1meg

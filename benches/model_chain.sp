@@ -26,7 +26,7 @@ XMLOAD LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1500 l=12 nf=15
 + ad=217.5 as=246.5 pd=1508.7 ps=1709.86
 VSENSE LOAD IOUT 0
 CWIRE IOUT VSS 200f
-XPHS OUTP OUTN VCM VCM VPHS VPHSN NBS VDD VSS phase_xor
+XPHS OUTP OUTN VCM VCM VPHS VPHSN NBR VDD VSS phase_xor
 
 .control
 set num_threads=1

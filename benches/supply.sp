@@ -14,9 +14,10 @@ IBIAS vib ibias 10u
 VAMP amp 0 {ref}
 XSTIM amp amp 0 inap inan inbp inbn stimulus
 
-XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
+XDUT inap inan inbp inbn vmag vphs vphsn vmid psign 0 0 0 0 0 0 ibias vdd 0 whilog
 
 XLOAD vmag vphs vphsn vmid 0 adc_load
+CPSIGN psign 0 1p
 
 .control
 set num_threads=1

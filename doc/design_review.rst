@@ -163,3 +163,48 @@ the README's table of results names. A row marked open missed its limit there an
        each case that failed and was mended kept as a row.
      - ``signoff/crossed.toml``
 
+   * - M1
+     - At PHASE = +90 degrees A rises where B is low, so a flip-flop that samples B on A's
+       rising edge stores 0 while A leads; a buffered Q gave PSIGN low where the port table
+       says high.
+     - serious
+     - PSIGN is taken from the flip-flop's inverted output.
+     - ``sign_errors`` row at every corner, the expected sign taken from the stimulus' PHASE
+   * - M2
+     - At A = 100 uV the chain's noise moves each A edge by about 44 ns rms (7 degrees), so a
+       sign decided on single edges is wrong on 8 % of cycles at +/-10 degrees; the channels'
+       own delay shift with amplitude leaves no room in a 3 degree threshold budget.
+     - serious
+     - The sampled bit is averaged by an RC over about ten IF cycles and sliced with
+       hysteresis; comparator delays matched within 3 ns; thresholds judged at equal 10 mV
+       inputs, unequal-amplitude signs from +/-30 degrees; the band at 100 uV estimated from
+       .noise.
+     - ``sign_errors``, ``sign_zero_deg``, ``sign_half_deg``, ``psign_settle`` and
+       ``sign_band`` rows at every corner
+   * - M3
+     - With an offset-binary code, "no trim" leaves a 0.96 uA pedestal against a 0.96 uA
+       MSB at different V_DS inside the untrimmed rows, which allow 22 nA.
+     - serious
+     - Sign and magnitude, every cell off at magnitude zero; benches that do not trim tie
+       TRIM to zero.
+     - ``offset_nominal`` and ``channel_offset`` rows with the DAC in place
+   * - M4
+     - A separate trimmed run per sample, a sign bench of long levels and whole-IP trim drift
+       would take CI to about 36 minutes on 8 cores.
+     - serious
+     - The trimmed level is appended in the same offset run, the sign bits are read in
+       6-cycle levels, the DAC alone runs as a DC bench, and the drift is a recorded make
+       target (``make trim-drift``).
+     - the clean-clone ``.ci/run`` time
+   * - M5
+     - In the stacked C_X, met4 is both XCX1's top plate and XCX2's bottom plate, but both
+       netlist lines named IB first.
+     - minor
+     - XCX2 written VSS first, so met3 and met5 at VSS shield X on met4 once drawn.
+     - the subtractor's LVS, when it is drawn
+   * - M6
+     - Binary-weighted DAC devices at 1 % current sigma give the major carry 0.37 LSB sigma of
+       DNL.
+     - minor
+     - 31 unit cells, bit k switching 2^k of them.
+     - ``trim_step_min`` and ``trim_step_max`` rows at every corner, ``trimmed_offset`` row

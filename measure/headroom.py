@@ -80,6 +80,7 @@ def stacked_devices():
                             (minus, plus, 1, STAGE_GM_ID)))
         devices.append((f"{channel} sum cascode", f"xdut.i{channel}", f"{prefix}.sum", None))
     devices += [
+        ("mirror input", "vdd", "xdut.xsub.innera", None),
         ("mirror output", "vdd", "xdut.xsub.innerx", None),
         ("mirror output cascode", "xdut.xsub.innerx", "xdut.ib", None),
         ("mirror input cascode", "xdut.xsub.innera", "xdut.ia", None),
@@ -123,11 +124,21 @@ def headroom(columns):
     print(f"V_DS counted while a switching device carries at least {CONDUCTING:.0%} of its bias; the smallest:")
     for vds, device, instant in margins[:5]:
         print(f"{vds:.3f} V in {device} at {instant * 1e6:.3f} us")
+    small = [margin for margin in margins if is_small_device(margin[1])]
+    stack = [margin for margin in margins if not is_small_device(margin[1])]
+    for label, group in (("rectifier small devices", small), ("every other stacked device", stack)):
+        vds, device, instant = group[0]
+        print(f"worst of the {label}: {vds:.3f} V in {device} at {instant * 1e6:.3f} us")
     x = node("xdut.ib")
-    figures = {"vds_min": margins[0][0], "x_min": float(np.min(x[inside])), "x_max": float(np.max(x[inside]))}
+    figures = {"vds_min": small[0][0], "vds_stack": stack[0][0],
+               "x_min": float(np.min(x[inside])), "x_max": float(np.max(x[inside]))}
     for index, window in enumerate(windows):
         print(f"level {index}: X from {np.min(x[window]):.3f} to {np.max(x[window]):.3f} V")
     return figures
+
+
+def is_small_device(device):
+    return "small device" in device
 
 
 def measure(folder):

@@ -1,4 +1,5 @@
-"""offset bench: channel-to-channel magnitude offset at equal inputs, in dB of the local slope."""
+"""offset bench: channel-to-channel magnitude offset at equal inputs, in dB of the local slope, before
+and after the bench's trim search."""
 import os
 
 from measure.levels import read_levels, settled
@@ -6,6 +7,8 @@ from measure.waves import MeasureError, load, main_guard
 
 STEP_DB = 6.0
 SETTLED_DB = 0.05
+# equal inputs, A 6 dB up, A 6 dB down, then equal again with the trim code set
+RATIOS = (0.0, STEP_DB, -STEP_DB, 0.0)
 
 
 def offset(levels):
@@ -23,9 +26,12 @@ def offset(levels):
 def measure(folder):
     columns = load(os.path.join(folder, "offset.txt"), ["time", "step", "ampa", "ampb", "vmag", "vmid"])
     levels = read_levels(columns, "vmag", "vmid")
-    value, slope = offset(levels)
+    ratios = tuple(round(level["ratio_db"], 1) for level in levels)
+    if ratios != RATIOS:
+        raise MeasureError(f"levels at {ratios} dB, expected {RATIOS}")
+    value, slope = offset(levels[:3])
     settled(levels, [slope] * len(levels), SETTLED_DB, "dB")
-    return {"offset_db": value, "local_slope_mv_db": slope * 1e3}
+    return {"offset_db": value, "trimmed_db": levels[3]["mean"] / slope, "local_slope_mv_db": slope * 1e3}
 
 
 if __name__ == "__main__":

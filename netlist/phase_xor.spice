@@ -1,10 +1,10 @@
 * whilog phase detector: Gilbert-cell XOR with RC-averaged outputs
 
-.subckt phase_xor AP AN BP BN VPHS VPHSN NBS VDD VSS
+.subckt phase_xor AP AN BP BN VPHS VPHSN NBR VDD VSS
 
-* upper quad bias, VDD - 0.3 V: one 5 uA unit through 60 kOhm
-XRB VDD bias_upper VSS sky130_fd_pr__res_high_po w=1.41 l=257.84
-XMB bias_upper NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* upper quad bias, VDD - 0.3 V: one 4 uA NBR unit through 75 kOhm
+XRB VDD bias_upper VSS sky130_fd_pr__res_high_po w=1.41 l=322.3
+XMB bias_upper NBR VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XCB bias_upper VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * channel A coupling, 5 pF and 2 MOhm (16 kHz)
@@ -13,11 +13,13 @@ XCAN AN gate_an sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XRAP bias_upper gate_ap VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271
 XRAN bias_upper gate_an VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271
 
-* lower pair on channel B, tail 40 uA (8 units)
+* lower pair on channel B, tail 40 uA (10 NBR units)
+* NBR times a res_high_po is flat over process and temperature, so the scale, tail times the
+* 12 kOhm loads, holds over corners; an NBS tail moved it from 4.31 to 5.52 mV a degree.
 * 1 uA/um at L=0.5 when balanced, fully steered by 300 mV peak
 XML1 drain_l1 BP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XML2 drain_l2 BN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMT tail NBS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=52.64 ps=65.8
+XMT tail NBR VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=6 nf=10 ad=26.1 as=31.32 pd=183.6 ps=220.3
 
 * upper quad, sized as the lower pair and steered fully by the coupled 300 mV
 XMU1 out_p gate_ap drain_l1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -222,7 +222,20 @@ def test_phase_shift_signs_and_order():
 def test_offset_case(tmp_path):
     figures = offset.measure(bench_folder(tmp_path, "offset_0p3_db.txt", "offset"))
     assert figures["offset_db"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["trimmed_db"] == pytest.approx(-0.02, abs=1e-4)
     assert figures["local_slope_mv_db"] == pytest.approx(9.0, rel=1e-4)
+
+
+def test_offset_without_trimmed_level_fails(tmp_path):
+    folder = bench_folder(tmp_path, "offset_0p3_db.txt", "offset")
+    path = os.path.join(folder, "offset.txt")
+    with open(path) as handle:
+        lines = handle.readlines()
+    # drop the last level, 14 cycles of 8 points
+    with open(path, "w") as handle:
+        handle.writelines(lines[:-14 * 8])
+    with pytest.raises(MeasureError):
+        offset.measure(folder)
 
 
 def test_offset_sign():

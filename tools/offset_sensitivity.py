@@ -56,8 +56,9 @@ RAN san inan 1k
 RBP sbp inbp 1k
 RBN sbn inbn 1k
 
-XDUT inap inan inbp inbn vmag vphs vphsn vmid ibias vdd 0 whilog
+XDUT inap inan inbp inbn vmag vphs vphsn vmid psign 0 0 0 0 0 0 ibias vdd 0 whilog
 XLOAD vmag vphs vphsn vmid 0 adc_load
+CPSIGN psign 0 1p
 
 .control
 set num_threads=1

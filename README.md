@@ -4,19 +4,23 @@ whilog is the dual-channel 455 kHz IF gain and phase detector of a one-chip vect
 SKY130 at transistor level. Channel A takes the measured signal and channel B the reference. Each channel
 is a successive-detection log amp: an AC-coupled input, eight 10 dB limiting stages and a current-mode
 full-wave rectifier at each of nine taps, whose currents are summed. A cascode-mirror subtractor turns
-the two sums into VMAG, which reads 20 log10(A/B) at about 177 mV per decade, and a Gilbert-cell XOR on
-the two last-stage outputs gives VPHS - VPHSN, which reads the phase from 0 to 180 degrees. Both outputs
-are filtered so that a single ADC sample reads within 0.2 dB and 1 degree.
+the two sums into VMAG, which reads 20 log10(A/B) at about 172 mV per decade, and a Gilbert-cell XOR on
+the two last-stage outputs gives VPHS - VPHSN, which reads the phase from 0 to 180 degrees. PSIGN says
+whether A leads or lags B, so that the phase reads over the whole circle, and a six-bit code on TRIM5 to
+TRIM0 takes out the channel-to-channel offset. Both analog outputs are filtered so that a single ADC
+sample reads within 0.2 dB and 1 degree, once the ADC's sampling capacitor has had the acquisition time
+that the datasheet gives.
 
 ```
             channel A (measured)
- INAP/N --> ac -> S1 -> S2 -> ac -> S3 -> S4 -> ac -> S5 -> S6 -> ac -> S7 -> S8 ----> phase_xor --> VPHS, VPHSN
-            |     |           |     |           |     |           |     |     |           ^
-            R0    R1          R2    R3          R4    R5          R6    R7    R8          |
-            +-----+-----------+-----+-----------+-----+-----------+-----+-----+           |
-                        nine rectifiers, summed, NMOS cascode --> IA                      |
- INBP/N --> channel B (same cell) --> IB, and its stage 8 output -------------------------+
+ INAP/N --> ac -> S1 -> S2 -> ac -> S3 -> S4 -> ac -> S5 -> S6 -> ac -> S7 -> S8 --+--> phase_xor --> VPHS, VPHSN
+            |     |           |     |           |     |           |     |     |   |        ^
+            R0    R1          R2    R3          R4    R5          R6    R7    R8  +--> phase_sign --> PSIGN
+            +-----+-----------+-----+-----------+-----+-----------+-----+-----+            ^   ^
+                        nine rectifiers, summed, NMOS cascode --> IA                       |   |
+ INBP/N --> channel B (same cell) --> IB, and its stage 8 output -------------------------+---+
  IA, IB --> subtractor: lvt cascode mirror, R_out to VMID and C_X to VSS, two RC sections --> VMAG
+ TRIM5..0 --> trim_dac: 31 NBR unit cells, sinking from or (through a PMOS mirror) sourcing into IB
  IBIAS  --> bias: constant-gm cell, V_EB/R leg, VCM, VCAS, VMID buffer --> every block
 ```
 
@@ -150,9 +154,11 @@ subtractor and the XOR are not drawn yet and are simulated as schematics.
 |---|---|---|
 | INAP, INAN | in | measured input, differential, driven through 1 kOhm a side, AC-coupled on chip |
 | INBP, INBN | in | reference input, same interface |
-| VMAG | out | magnitude, VMID + slope x log10(A/B); load 2 pF to VSS and 10 MOhm to VMID |
-| VPHS, VPHSN | out | phase, read as VPHS - VPHSN, about 4.8 mV a degree at tt; same load each |
-| VMID | out | output reference, VDD/2 + 0.15 V, buffered (12 to 18 mV for +/-20 uA) |
+| VMAG | out | magnitude, VMID + slope x log10(A/B) + trim; load 2 pF to VSS and 10 MOhm to VMID; source impedance about 133 kOhm |
+| VPHS, VPHSN | out | phase, read as VPHS - VPHSN, about 5.0 mV a degree at every corner; same load each |
+| PSIGN | out | 1.8 V CMOS, high while A leads B, averaged over about ten IF cycles; drives 1 pF |
+| TRIM5 ... TRIM0 | in | 1.8 V CMOS static code, sign and magnitude: TRIM5 high sources into the subtractor node (VMAG up), low sinks; TRIM4 to TRIM0 count steps of about 0.05 dB; 000000 and 100000 turn every cell off |
+| VMID | out | output reference, buffered |
 | IBIAS | in | 10 uA into the pin; below about 2 uA the bias cell is held off |
 | VDD, VSS | supply | 1.7 to 1.9 V, -20 to 85 C |
 
@@ -160,7 +166,7 @@ subtractor and the XOR are not drawn yet and are simulated as schematics.
 
 | folder | content |
 |---|---|
-| `netlist/` | one subcircuit a file: `lim_stage`, `ac_couple`, `rectifier`, `channel`, `subtractor`, `phase_xor`, `bias`, top `whilog` |
+| `netlist/` | one subcircuit a file: `lim_stage`, `ac_couple`, `rectifier`, `channel`, `subtractor`, `phase_xor`, `phase_sign`, `trim_dac`, `bias`, top `whilog` |
 | `layout/` | `channel.py`, the gdstk script that draws the channel |
 | `model/` | `whilog.va`, the envelope model for OpenVAF |
 | `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage`, `headroom`, `step`, `loops` and `channel`, the model's block decks (`model_chain`, `model_blocks`), and the stimulus and ADC-load fixtures |
