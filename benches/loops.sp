@@ -55,7 +55,7 @@ let inbr_ua = -1e6*(i(vddr)+i(vsum))/4
 let rout_kohm = -1e-4/i(vrout)
 let inbr_x_r_mv = inbr_ua*rout_kohm
 let vmid_v = v(vmid)
-let vmid_error_mv = 1000*(v(vmid)-v(vdd)/2-0.15)
+let vmid_error_mv = 1000*(v(vmid)-v(vdd)+0.69)
 let vcm_error_mv = 1000*((v(sp)+v(sn))/2-v(vcm))
 let vcas_v = v(vcas)
 print inbs_ua inbr_ua rout_kohm inbr_x_r_mv vmid_v vmid_error_mv vcm_error_mv vcas_v

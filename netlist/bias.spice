@@ -88,6 +88,19 @@ XMNR nbr_tail NBR VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=6 nf=2 ad=5.22 as=10.44
 * XCNR holds the replica loop's phase margin above 75 degrees with a single rectifier as load.
 XCNR NBR VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
+* reference hold at low VDD
+* Below about 1.4 V, vcm_ref = VDD - I*R is too low for XMNSR and XMNRR to conduct, and the copies
+* pulled NBS and NBR up to VDD with every tail fully on (4.65 mA at ff_hot and VDD = 1.22 V on a
+* 1 ms ramp). While vcm_ref is low, XMHS and XMHR close each reference's diode past its replica.
+* XMLD runs at eight times XMNSR's density, so it lets go at vcm_ref = 0.63 to 0.72 V over the
+* crossings, just above where the replica takes over and about 0.2 V below vcm_ref at 1.7 V and 85 C.
+XMLP low_supply gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLD low_supply vcm_ref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLQ hold_gate gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLN hold_gate low_supply VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHS nbs_tail hold_gate NBS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMHR nbr_tail hold_gate NBR VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * VCM: two NBS units through about 72 kOhm, the same I*R drop as a stage's load
 XRCM VDD VCM VSS sky130_fd_pr__res_high_po w=1.41 l=310
 XMCMC VCM cascode_n vcm_sink VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -108,13 +121,12 @@ XRO replica_drain replica_source VSS sky130_fd_pr__res_high_po w=1.41 l=84.3
 XMCR VCAS VCAS replica_drain VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPC VCAS gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
-* VMID = VDD/2 + 0.15 V: a 0.62 divider less one NBR unit through its 12.5 kOhm, then a lvt level shift
-* and a matched 100 uA follower whose output resistance moves VMID by 12 to 18 mV for +/-20 uA
-* XMDIV opens the divider in power-down, so that VMID stays high there. With VMID low, 37 uA ran
-* from the rectifiers through channel B's cascode and R_out into the follower.
-XRDA VDD mid_top VSS sky130_fd_pr__res_high_po w=1.41 l=86.76
-XMDIV mid_top clamp_gate div_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRDB div_bottom VSS VSS sky130_fd_pr__res_high_po w=1.41 l=140.2
+* VMID = VDD - 0.69 V, the centre of X's window: one NBR unit through 168 kOhm, then a lvt level
+* shift and a matched 100 uA follower whose output resistance moves VMID by 12 to 18 mV for +/-20 uA.
+* X's floor is channel B's sum cascode, which rides on VCM, and its ceiling is the mirror at
+* VDD - 0.35 V, so the window follows VDD one for one; at VDD/2 + 0.15 V the sum cascode kept
+* 0.11 V at 1.9 V. In power-down no current flows and VMID stays high.
+XRDA VDD mid_top VSS sky130_fd_pr__res_high_po w=1.41 l=724
 XMPR mid_gate mid_gate mid_top mid_top sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
 XMMS mid_gate NBR VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMPB mid_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=4 nf=10 ad=116 as=139.2 pd=805.8 ps=967

@@ -42,7 +42,7 @@ def synthetic_run(tmp_path):
         (folder / "run.sp").write_text(f"* run at {corner}\n.include /pdk/combined/rescap/res_{passives}__cap_{passives}.spice\n.temp {temp}\n")
     for sample, value in enumerate(OFFSETS, start=1):
         folder = corner_folder(run, "offset", f"tt_sample_{sample}", {})
-        (folder / "post.log").write_text(f"offset_db = {value}\nlocal_slope_mv_db = 8.5\n")
+        (folder / "post.log").write_text(f"offset_db = {value}\ntrimmed_db = {value / 10}\nlocal_slope_mv_db = 8.5\n")
     return run
 
 
@@ -99,6 +99,12 @@ def test_offset_samples_and_spread(tmp_path):
     assert mean == pytest.approx(0.0, abs=1e-12)
     # sample deviation sqrt((0.01 + 0.09 + 0.04) / 2)
     assert three_sigma == pytest.approx(3 * 0.07 ** 0.5)
+
+
+def test_trimmed_samples(tmp_path):
+    run = synthetic_run(tmp_path)
+    _, trimmed = datasheet.sample_offsets(str(run), figure="trimmed_db")
+    assert list(trimmed) == pytest.approx([value / 10 for value in OFFSETS])
 
 
 def test_offset_sample_twice_printed_fails(tmp_path):
@@ -214,7 +220,7 @@ def values_csv(folder, drop=None):
         sample_folder = os.path.join(folder, "spec", "offset", f"tt_sample_{sample}")
         os.makedirs(sample_folder, exist_ok=True)
         with open(os.path.join(sample_folder, "post.log"), "w") as handle:
-            handle.write(f"offset_db = {value}\n")
+            handle.write(f"offset_db = {value}\ntrimmed_db = {value / 4}\n")
 
 
 def test_characteristics_table_takes_min_typical_and_max(tmp_path):
@@ -227,6 +233,8 @@ def test_characteristics_table_takes_min_typical_and_max(tmp_path):
     assert "| ratio range within +/-1 dB | 1 | 2 | 3 | dB | extracted |" in text
     mean, spread = 0.1, 3 * 0.2
     assert f"| {mean - spread:+.2f} | {mean:+.2f} | {mean + spread:+.2f} |" in text
+    mean, spread = 0.025, 3 * 0.05
+    assert f"| {mean - spread:+.3f} | {mean:+.3f} | {mean + spread:+.3f} |" in text
 
 
 def test_characteristics_table_fails_on_a_missing_row(tmp_path):

@@ -237,8 +237,9 @@ def model_plot(run, out, label):
 
 # offset
 
-def sample_offsets(run, corner=OFFSET_CORNER):
-    """offset_db of each mismatch sample, in order of the sample's number, from its post.log."""
+def sample_offsets(run, corner=OFFSET_CORNER, figure="offset_db"):
+    """FIGURE (offset_db, or trimmed_db after the trim search) of each mismatch sample, in order of
+    the sample's number, from its post.log."""
     base = os.path.join(run, "spec", "offset")
     found = []
     if os.path.isdir(base):
@@ -254,13 +255,13 @@ def sample_offsets(run, corner=OFFSET_CORNER):
         if not os.path.exists(path):
             raise MeasureError(f"missing {path}")
         with open(path) as handle:
-            values = re.findall(r"^offset_db = (\S+)\s*$", handle.read(), re.MULTILINE)
+            values = re.findall(rf"^{figure} = (\S+)\s*$", handle.read(), re.MULTILINE)
         if len(values) != 1:
-            raise MeasureError(f"{path} prints offset_db {len(values)} times")
+            raise MeasureError(f"{path} prints {figure} {len(values)} times")
         try:
             offsets.append(float(values[0]))
         except ValueError:
-            raise MeasureError(f"unparsed offset_db in {path}: {values[0]}")
+            raise MeasureError(f"unparsed {figure} in {path}: {values[0]}")
     return [folder for _, folder in sorted(found)], np.array(offsets)
 
 
@@ -274,7 +275,11 @@ def offset_plot(run, out, label):
     mean, three_sigma = spread(offsets)
     figure, axis = plt.subplots(figsize=SIZE)
     samples = np.arange(1, len(offsets) + 1)
-    axis.plot(samples, offsets, "o", color=COLOURS[OFFSET_CORNER], markersize=4, label="sample")
+    axis.plot(samples, offsets, "o", color=COLOURS[OFFSET_CORNER], markersize=4, label="sample, untrimmed")
+    _, trimmed = sample_offsets(run, figure="trimmed_db")
+    if len(trimmed) != len(offsets):
+        raise MeasureError(f"{len(trimmed)} trimmed readings for {len(offsets)} samples")
+    axis.plot(samples, trimmed, "x", color="black", markersize=4, label="the same sample, trimmed")
     axis.axhline(mean, color="black", linewidth=1, label=f"mean {mean:+.3f} dB")
     for edge in (mean - three_sigma, mean + three_sigma):
         axis.axhline(edge, color="black", linestyle="--", linewidth=0.8)
@@ -397,11 +402,19 @@ CHARACTERISTICS = [
     ("offset_nominal", "channel offset with no mismatch, both at 1 mV", "extracted"),
     ("supply_current", "supply current", "extracted"),
     ("startup", "supply current 20 us after power-up", "extracted"),
+    ("phase_scale", "phase scale, 20 to 160 degrees", "extracted"),
+    ("sign_zero_deg", "phase where PSIGN changes about 0 degrees, equal 10 mV inputs", "extracted"),
+    ("sign_half_deg", "phase less 180 degrees where PSIGN changes about 180 degrees", "extracted"),
+    ("sign_band", "uncertain band of PSIGN at A = 100 uV, half-width, an estimate from .noise", "extracted"),
+    ("psign_settle", "PSIGN settling after a sign change", "extracted"),
+    ("trim_lsb", "trim step against its design ratio (one 128th of the NBR unit)", "schematic"),
+    ("supply_ramp", "largest supply current over a slow supply ramp", "extracted"),
     ("model_own_slope", "model slope", "model"),
     ("model_slope", "model slope against the transistors' slope, difference", "model"),
     ("model_range", "model ratio range with the noise floor", "model"),
 ]
 OFFSET_ROW = ("channel_offset", "channel offset, mean and 3 sigma about it, 20 mismatch samples at tt", "extracted")
+TRIMMED_ROW = ("trimmed_offset", "channel offset after the trim search, the same samples", "extracted")
 TABLE_START = "<!-- characteristics: written by tools/datasheet.py from a sign-off run -->"
 TABLE_END = "<!-- end of characteristics -->"
 
@@ -453,6 +466,10 @@ def characteristics(run, label):
     _, samples = sample_offsets(run)
     mean, three_sigma = spread(samples)
     lines.append(f"| {words} | {mean - three_sigma:+.2f} | {mean:+.2f} | {mean + three_sigma:+.2f} | dB | {source} |")
+    row, words, source = TRIMMED_ROW
+    _, samples = sample_offsets(run, figure="trimmed_db")
+    mean, three_sigma = spread(samples)
+    lines.append(f"| {words} | {mean - three_sigma:+.3f} | {mean:+.3f} | {mean + three_sigma:+.3f} | dB | {source} |")
     lines += ["", TABLE_END]
     return "\n".join(lines)
 

@@ -14,10 +14,11 @@ give VMAG. A Gilbert-cell XOR on the two last-stage outputs, with its own RC fil
 VPHS - VPHSN.
 
 ```
- INAP/N --> coupling -> 8 limiting stages -> S8 ---------------------> XOR --> VPHS, VPHSN
-              |  9 rectifier taps, summed --> IA --+                   ^
+ INAP/N --> coupling -> 8 limiting stages -> S8 --+------------------> XOR --> VPHS, VPHSN
+              |  9 rectifier taps, summed --> IA |                    ^
+              |                                  +--> phase sign -----|----> PSIGN
  INBP/N --> channel B (same cell) ---------> IB --+--> subtractor --> VMAG
-                                                  |       ^           |
+ TRIM5..0 --> trim DAC ------------------------> IB       ^           |
  IBIAS  --> bias: constant-gm core, V_EB/R leg, VMID buffer ----------+--> VMID
 ```
 
@@ -27,9 +28,11 @@ VPHS - VPHSN.
 |---|---|---|
 | INAP, INAN | in | channel A, differential, to be driven through 1 kOhm a side; AC-coupled on chip (20 pF, 4 MOhm) |
 | INBP, INBN | in | channel B, the same |
-| VMAG | out | VMID + slope x log10(A/B); drives 2 pF to VSS and 10 MOhm to VMID |
-| VPHS, VPHSN | out | phase, read as VPHS - VPHSN; each drives the same load as VMAG |
-| VMID | out | output reference at VDD/2 + 0.15 V, buffered, for the ADC's negative input |
+| VMAG | out | VMID + slope x log10(A/B) + trim; drives 2 pF to VSS and 10 MOhm to VMID; source impedance 133 kOhm |
+| VPHS, VPHSN | out | phase, read as VPHS - VPHSN; each drives the same load as VMAG; 385 kOhm each |
+| PSIGN | out | 1.8 V CMOS, high while A leads B; drives 1 pF |
+| TRIM5 ... TRIM0 | in | 1.8 V CMOS static trim code, sign (TRIM5) and magnitude (TRIM4 to TRIM0) |
+| VMID | out | output reference near VDD - 0.69 V, buffered, for the ADC's negative input |
 | IBIAS | in | 10 uA into the pin, from a reference current source |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
@@ -51,13 +54,62 @@ rises, and is near zero at equal amplitudes. The slope and intercept move with t
 percent, so a system reads the ratio after a two-point calibration at two known ratios (the function
 rows use -20 and +20 dB); the read error that is left is the log conformance.
 
-VPHS - VPHSN rises in a straight line with the phase from 20 to 160 degrees, about 4.8 mV a degree at
-typical in the same run, and crosses zero near 90 degrees. The XOR cannot tell a lead from a lag, so the phase reads
-from 0 to 180 degrees, and a system that needs the sign adds a quadrature measurement.
+VPHS - VPHSN rises in a straight line with the phase from 20 to 160 degrees, about 5.0 mV a degree at
+every corner, and crosses zero near 90 degrees. The XOR cannot tell a lead from a lag, so VPHS - VPHSN
+reads from 0 to 180 degrees, and PSIGN gives the sign.
 
-Both outputs are filtered for a single ADC sample: the ripple at twice the IF stays under 0.2 dB on
-VMAG and 1 degree on the phase at every corner, so no averaging is needed. After a step they settle
-within the times in the table, which include the 4-cycle raised-cosine ramp of the test stimulus.
+### The whole circle
+
+PSIGN is high while A leads B (0 to +180 degrees) and low while it lags (0 to -180 degrees). A system
+reads the phase as
+
+    phase = +theta  if PSIGN is high,   phase = -theta  if PSIGN is low,
+
+where theta is the 0 to 180 degree reading of VPHS - VPHSN. Inside, a comparator on each channel's last
+stage turns it into a square wave, a flip-flop samples B's square on A's rising edge, and the sampled bit
+is averaged by an RC over about ten IF cycles and sliced with hysteresis. PSIGN therefore settles within
+50 us of a sign change, like VPHS, and holds still while single samples flicker near 0 and 180 degrees.
+
+Near 0 and 180 degrees the sign is uncertain over a band whose half-width is given in the table. At large
+inputs the band is set by the comparators' delay mismatch (under 3 ns, 0.5 degree), and at the bottom of
+the range by the noise on A's edges. The band at A = 100 uV is an estimate from `.noise`, because ngspice's
+devices make no noise in a transient: the chain's input noise over its bandwidth, divided by the slew of
+A's zero crossing, gives the edge jitter, which the averaging narrows. Inside that band theta is near 0 or
+180 degrees itself, so a wrong sign there costs at most twice the band.
+
+### Offset trim
+
+At equal inputs VMAG - VMID should read 0 dB, and the mismatch of the two channels leaves about 0.17 dB
+sigma. The trim DAC takes it out as a current into or out of the subtractor node, so it moves VMAG by the
+same number of dB at every ratio. The code is sign and magnitude: TRIM5 high raises VMAG, low lowers it,
+and TRIM4 to TRIM0 count steps of 0.052 dB, to +/-31 steps (+/-1.6 dB). Magnitude zero turns every cell
+off. The step is a fixed fraction of the bias cell's NBR unit, whose current times a poly resistor is flat,
+so the step in dB holds over process and temperature.
+
+A system trims once, with both inputs fed the same signal (1 mV each in the offset bench):
+
+1. Set TRIM to 000000 and read VMAG - VMID, together with readings at +/-6 dB to get the local slope.
+2. Take the offset in dB, divide by 0.052 dB and round to the nearest integer n, at most 31.
+3. Set TRIM4..0 to n and TRIM5 high if the offset was negative (VMAG read low), low if positive.
+
+The offset bench runs exactly this search inside one transient for each of 20 mismatch samples, then
+reads a trimmed level. Trimmed at 27 C, the code holds the offset within the figures of the trim drift
+record (`make trim-drift`) at -20 and 85 C.
+
+### ADC interface
+
+Both analog outputs are passive: VMAG's source is the subtractor's output resistor and two 60 kOhm
+filter resistors, about 133 kOhm behind 20 pF to VMID, and VPHS, VPHSN each about 385 kOhm. A SAR ADC
+whose 2 pF sampling capacitor is reset to VSS before each acquisition must acquire for the times in the
+table (about 19 us on VMAG for 0.1 dB and 14 us on the phase pair for 0.5 degree at typical). A 1 us
+acquisition reads VMAG 7.3 dB low and the phase 9 degrees low. The kick also pulls VMID down for a
+moment (up to 220 mV), so an ADC that samples VMID as its reference should do so through its own
+capacitor after the same acquisition. Buffered outputs are not part of this version.
+
+Both outputs are filtered for a single ADC sample once it has settled: the ripple at twice the IF stays
+under 0.2 dB on VMAG and 1 degree on the phase at every corner, so no averaging is needed. After a step
+they settle within the times in the table, which include the 4-cycle raised-cosine ramp of the test
+stimulus.
 
 ## Characteristics
 

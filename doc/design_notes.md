@@ -59,6 +59,22 @@ are drawn as several instances.
 **Output filter loaded by the ADC.** R_f of 91 kOhm lost 1.05 % of the output into the 10 MOhm load to
 VMID. Fix: R_f of 30 kOhm (0.45 %) with C_f of 5.5 pF.
 
+**Input cascode in triode when hot.** At fs, 1.9 V, 85 C with res low the input cascode kept 0.021 V of V_DS
+with A at 100 uV (headroom bench on the crossed configuration). Cause: the mains' V_SG fell to 0.31 V at the
+lowest I_A, while the cascode bias, an NBS unit through a fixed resistor, held the mains' V_SD at 0.28 V
+there, and main and input cascode share the mains' V_SG between them. Fix: mains at L = 19 and W/L 66 a
+side with the same area, which lifts their V_SG at the lowest current to 0.40 V and keeps it under 0.93 V at
+full scale and 1.7 V, and the cascode bias from an NBR unit through 45 kOhm, whose drop is flat over
+process and temperature. The input cascode now keeps 0.157 V at that crossing, and every corner's function
+and slope rows hold (function 0.127 dB at tt, slope 168.9 mV/decade at ss_cold in `signoff sim` runs).
+
+**A fixed split cannot serve both ends.** Main and input cascode share V_SG_main, which spans 0.31 to 0.83 V
+over the corners and I_A with the first mains. Any bias that fixes one of the two V_SD leaves the other
+short at one end: at the top, X needs the mains' V_SD under 0.29 V to leave the output cascode 0.15 V at
+1.264 V (ss_cold), and at the bottom the input cascode needs V_SG_main at least 0.30 V. Raising V_SG_main at
+the bottom is the only way, and a follower between IA and the mains' gates would put a second pole inside
+the input mirror's loop against the mains' 300 pF of gate. So the mains were made narrower and longer.
+
 ## Bias
 
 **Cell current moved with VDD.** Without cascodes in the constant-gm core the current moved 2.9 % per
@@ -116,6 +132,30 @@ opened at gates only.
 VDD/2 + 0.15 V. Fix: a 0.62 divider less one NBR unit through 12.5 kOhm, a matched lvt level shift and a
 cascoded 100 uA follower (within 21 mV of the centre over the crossings).
 
+**Supply current surged on a slow supply ramp.** With VDD ramped over 1 ms and IBIAS present the supply
+current peaked at 4.25 mA at tt (VDD 1.17 V), 3.97 mA at ss_cold and 4.65 mA at ff_hot. Cause: while VDD is
+between about 0.65 and 1.3 V, vcm_ref = VDD - I x R is too low for the replicas XMNSR and XMNRR to conduct,
+so the copies pulled NBS and NBR to VDD; with NBS at VDD, XMCM pulled VCM to about 20 mV, the odd stages
+turned off, their outputs rose to VDD and turned the even stages and odd taps fully on (about 2 mA a
+channel). The 10 us ramp of the startup bench passes through that range too fast to show it. Fix: a
+detector on vcm_ref (XMLD against a 1 uA copy, then an inverter) closes each reference's diode past its
+replica through a PMOS switch while vcm_ref is below about 0.65 V, so NBS and NBR sit at a diode's level.
+The ramp bench now peaks at the settled current (1.51, 1.26 and 1.91 mA). The first detector, at 32 times
+XMNSR's density, released only at vcm_ref 0.82 to 0.89 V and never let go at ss, 1.7 V, 85 C with res
+low; at 8 times it releases at 0.63 to 0.72 V over the 16 crossings, at least 0.196 V below vcm_ref at
+1.7 V.
+
+**A DC sweep of VDD was no quasi-static ramp here.** The sweep of the whole IP needed gmin stepping at 320
+to 354 of its 360 points, fell back to source stepping at up to 86 points at ss_cold, and took 4 to 22
+minutes a corner, while a 1 ms transient ramp gave the same peak within 1.2 % in a few minutes. The ramp
+bench is that transient.
+
+**VMID at VDD/2 + 0.15 V left channel B's sum cascode short at 1.9 V.** The cascode's drain is X, whose
+floor is VMID - 0.29 V, while its source rides on VCM = VDD - 0.7 V, so at ff_hot and at ss, 1.9 V, -20 C
+it kept 0.11 V while A was at 100 uV (headroom bench). The window of X follows VDD one for one: its floor
+is the sum cascode above VCM and its ceiling the mirror at VDD - 0.35 V. Fix: VMID at VDD - 0.69 V, one NBR
+unit through 168 kOhm in place of the divider. At 1.7 V VMID is where it was.
+
 ## Outputs and benches
 
 **A single ADC sample read up to 14 degrees and 1.8 dB off.** The benches averaged the last cycles of each
@@ -146,6 +186,50 @@ near 455 kHz.
 the kit's res_xhigh_po is a behavioural element, so the function bench took 3.6 minutes against 56 s on the
 schematic. Fix: tools/merge_fingers.py merges parallel fingers and series segments of the extracted netlist
 (the capacitors stay), which the whole-circuit configuration simulates; it runs faster than the schematic.
+
+**Phase scale moved with the corner.** VPHS - VPHSN read 4.31, 4.82 and 5.52 mV a degree at ss_cold, tt and
+ff_hot, because the XOR's tail came from NBS, whose current times a res_high_po is not flat. Fix: a tail of
+ten NBR units (18/6, 40 uA), and the quad's bias from one NBR unit through 75 kOhm. The scale now reads
+4.962, 4.996 and 5.048 mV a degree (phase bench, `signoff sim` at each corner), and its own row holds it
+within 5 % of 5.0.
+
+**A 2 pF sampling capacitor reads VMAG 7 dB low.** VMAG's source is R_out and the two filter resistors, about
+133 kOhm, behind 20 pF to VMID, so a capacitor reset to VSS reads -7.3 dB after 1 us of acquisition and
+needs 18.9 us for 0.1 dB; the pair VPHS, VPHSN (385 kOhm a side) reads -9.0 degrees after 1 us and needs
+14.1 us for 0.5 degree (`make adc`, tt). The kick also pulls VMID down by up to 220 mV for a moment. The
+outputs are left unbuffered, and the datasheet states the acquisition time an ADC must give them. The
+bench reads the settling from the cycle mean of the sample's error, because VMAG's own 910 kHz ripple
+(0.08 dB at tt) is as large as the 0.1 dB band and is a row of its own.
+
+**Trim search could not measure.** ngspice's `meas ... avg par('v(vmag)-v(vmid)')` found no vector under the
+sign-off tool, so the first offset runs read no level before the search. Fix: the deck forms the reading
+with a B source (bench side, measurement only) and measures its node.
+
+## Phase sign
+
+**Static flip-flop flipped at clock edges.** A static master-slave flip-flop with transmission gates changed
+state at clock edges with a 10 ns largest step, under trap and gear alike: the solution jumped to the
+latch's other state within one step. Fix: a TSPC flip-flop, which has no latch loop.
+
+**TSPC rang under trap.** At 10 ns steps a floating TSPC node dipped to -0.5 V and then jumped to 1.4 V at
+data edges while the clock was high, which flipped the bit. Fix: the sign bench integrates with gear.
+Trap with xmu = 0.3 also worked on the block alone, but moved the thresholds by about 1 degree.
+
+**TSPC leaked at ff_hot.** With 0.15 um devices the first stage's floating node leaked high through the
+off PMOS within about 0.5 us and gave wrong bits. Fix: L = 0.5 on every TSPC device.
+
+**Schmitt trigger current.** With 0.42/2 devices the Schmitt trigger drew about 15 uA while the average sat
+near mid-rail at ff_hot, and the block drew 46 uA. Fix: long devices (L = 4 to 20), under 2 uA at the
+switching point.
+
+**Threshold figures depend on the solver.** At tt, gear at 10 ns gave +0.23 and -0.60 degree for the 0 and
+180 degree thresholds, trap with xmu = 0.3 at 10 ns gave +1.23 and -1.27, and at 20 ns +1.56 and -2.60. The
+sign bench keeps gear at 10 ns.
+
+**The chain's noise bandwidth is wider than planned.** The sign bench's .noise at tt shows channel A's gain
+peaking near 1.12 MHz at about 2.8 times its 455 kHz value, so the input noise integrated from 10 kHz to
+10 MHz reads 26.5 uV rms at 100 points a decade (22.7 at 20 a decade), not the 12.6 uV of the plan, and the
+edge jitter at 100 uV is 10 to 15 degrees rms rather than 7. The band is estimated at 100 points a decade.
 
 ## Channel offset
 
