@@ -7,12 +7,21 @@ VIB vib 0 {vdd}
 IBIAS vib ibias 10u
 XBIAS ibias nbs nbr vcm vcas vmid vdd 0 bias
 
+* NBR, VMID and the NBR replica's drain as the bias cell sets them, held for the sweeps
+* The control section copies them from the cell's operating point and then switches the cell off:
+* under ngbehavior=hsa every point of a DC sweep is solved afresh, and the bias cell's fresh
+* solutions needed gmin stepping at most points and, under mismatch, some fell through to
+* unsettled transient operating points. The DAC draws no current from NBR.
+VNBR nbr_held 0 0.6
+VMIDH vmid_held 0 1.1
+VTAIL tail 0 0.5
+
 * the DAC's own supply, so that its current reads apart from the bias cell's
 VDDT vddt 0 {vdd}
 
-* The sweep runs through the signed code: -31 to 0 sink (TRIM5 low), then 1 to 32 for +0 to +31.
+* sweep code n: -31 to 0 sink with TRIM5 low, 1 to 32 source +0 to +31 with TRIM5 high
 .func magnitude(n) = {n < 0.5 ? -n : n - 1}
-.func bit(n, p) = {floor(magnitude(n)/p + 0.5e-3) - 2*floor(magnitude(n)/(2*p) + 0.5e-3)}
+.func bit(n, p) = {floor(magnitude(n)/p + 1e-3) - 2*floor(magnitude(n)/(2*p) + 1e-3)}
 VCODE code 0 0
 BT5 trim5 0 V = v(code) > 0.5 ? {vdd} : 0
 BT4 trim4 0 V = {vdd}*bit(v(code), 16)
@@ -21,33 +30,45 @@ BT2 trim2 0 V = {vdd}*bit(v(code), 4)
 BT1 trim1 0 V = {vdd}*bit(v(code), 2)
 BT0 trim0 0 V = {vdd}*bit(v(code), 1)
 
-* Under ngbehavior=hsa every point of a DC sweep is a fresh operating point, and the bias cell
-* needs gmin stepping from the junction guess (0.6 s a point). These guesses, from typical, let
-* Newton converge directly.
-.nodeset v(xbias.gate_n)=0.58 v(xbias.gate_p)={vdd-0.6} v(xbias.casp)={vdd-0.8} v(xbias.cascode_n)=0.9
-.nodeset v(xbias.veb_g)={vdd-0.62} v(xbias.veb_p)={vdd-0.59} v(nbr)=0.63 v(nbs)=0.66 v(vcm)={vdd-0.68}
-.nodeset v(vcas)={vdd-0.37} v(vmid)={vdd/2+0.15}
-.nodeset v(xdut.pgate)={vdd-0.42} v(xdut.mirror_in)={vdd-0.55} v(xdut.pin)={vdd-0.14} v(xdut.pout)={vdd-0.14}
-.nodeset v(xdut.bus)=0.3
-
 * X held at the low end of its window, at VMID and at the high end
 VSEL sel 0 0
-BX xs 0 V = v(sel) < 0.5 ? 0.65 : (v(sel) < 1.5 ? v(vmid) : 1.35)
+BX xs 0 V = v(sel) < 0.5 ? 0.65 : (v(sel) < 1.5 ? v(vmid_held) : 1.35)
 VXM x xs 0
-XDUT x trim5 trim4 trim3 trim2 trim1 trim0 nbr vcas vddt 0 trim_dac
+XDUT x trim5 trim4 trim3 trim2 trim1 trim0 nbr_held vcas vddt 0 trim_dac
 
-* one NBR unit at a rectifier tail's V_DS, taken from the bias cell's replica
-ETAIL tail 0 xbias.nbr_tail 0 1
+* one NBR unit at a rectifier tail's V_DS
 VUNIT tail unit 0
-XUNIT unit nbr 0 0 sky130_fd_pr__nfet_01v8 w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XUNIT unit nbr_held 0 0 sky130_fd_pr__nfet_01v8 w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* starting guesses for the fresh solutions: the bias cell off, the sourcing mirror, and the cells'
+* lowest stack nodes
+.nodeset v(xbias.gate_n)=0 v(xbias.gate_p)=0 v(xbias.casp)=0 v(xbias.cascode_n)=0 v(xbias.veb_g)=0
+.nodeset v(xbias.veb_p)=0 v(nbr)=0 v(nbs)=0 v(vcm)=0 v(vcas)=0 v(vmid)=0
+.nodeset v(xdut.pgate)={vdd-1.0} v(xdut.mirror_in)={vdd-1.12}
+.nodeset v(xdut.c4_0_3)=7m v(xdut.c4_1_3)=7m v(xdut.c4_2_3)=7m v(xdut.c4_3_3)=7m v(xdut.c4_4_3)=7m v(xdut.c4_5_3)=7m v(xdut.c4_6_3)=7m v(xdut.c4_7_3)=7m
+.nodeset v(xdut.c4_8_3)=7m v(xdut.c4_9_3)=7m v(xdut.c4_10_3)=7m v(xdut.c4_11_3)=7m v(xdut.c4_12_3)=7m v(xdut.c4_13_3)=7m v(xdut.c4_14_3)=7m v(xdut.c4_15_3)=7m
+.nodeset v(xdut.c3_0_3)=7m v(xdut.c3_1_3)=7m v(xdut.c3_2_3)=7m v(xdut.c3_3_3)=7m v(xdut.c3_4_3)=7m v(xdut.c3_5_3)=7m v(xdut.c3_6_3)=7m v(xdut.c3_7_3)=7m
+.nodeset v(xdut.c2_0_3)=7m v(xdut.c2_1_3)=7m v(xdut.c2_2_3)=7m v(xdut.c2_3_3)=7m v(xdut.c1_0_3)=7m v(xdut.c1_1_3)=7m v(xdut.c0_0_3)=7m
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(code) v(x) v(trim5) i(vxm) i(vunit) i(vddt)
 
-* one sweep for each X; a sweep nested inside the code sweep fell back to gmin stepping at every point
+* the bias cell's operating point, then the cell off
+op
+let held = v(nbr)
+alter vnbr dc = $&held
+let held = v(vmid)
+alter vmidh dc = $&held
+let held = v(xbias.nbr_tail)
+alter vtail dc = $&held
+alter vdd dc = 0
+alter vib dc = 0
+
+* one sweep for each X
+save v(code) v(x) v(trim5) i(vxm) i(vunit) i(vddt)
+alter vsel dc=0
 dc vcode -31 32 1
 let into_x = i(vxm)
 let unit = i(vunit)

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before the first netlist by reading and hand calculation, and the
 findings below were fixed in it. A later reading of the plan added R1 and R2, and a review
 of the first landed circuit (its netlists read, its benches run at the locked corners and
-at four crossings) added F1 to F6 and C1. The last column names the row that covers each
-case. D1 to R2 ran in the sign-off run at commit 6ea9dd3; F1 to C1 ran in the runs that
-the README's table of results names. A row marked open missed its limit there and is in
-``signoff/pending``.
+at four crossings) added F1 to F6 and C1. The review of the two modes and the drawn macro
+added M1 to M6, and the review of the released circuit (a clean-clone run, its waveforms,
+slow supply ramps, crossed skews and an ADC's sampling capacitor) added G1 to G5. The last
+column names the row or run that covers each case; its status (met, or open and listed in
+``signoff/pending``) is from the clean-clone run that the README's table of results names.
 
 .. list-table::
    :header-rows: 1
@@ -24,26 +25,26 @@ the README's table of results names. A row marked open missed its limit there an
      - serious
      - Every PMOS mirror is pfet_01v8_lvt, stage outputs and VCM sit at VDD - 0.7 V, and an
        NMOS cascode with one gate bias (VCAS) for both channels holds the rectifier drains.
-     - ``headroom_vds`` row (ss_cold, open), ``function`` rows
+     - ``headroom_vds`` row (every corner, open and out of reach), ``function`` rows
    * - D2
      - The rectifier is even, so a tap's DC offset reads as signal; tap 2 behind two
        DC-coupled stages gave 0.24 to 0.7 dB sigma of channel offset.
      - serious
      - Taps 2, 4 and 6 read the far side of the coupling capacitors. Stage 1 pair sigma at
        most 0.3 mV, later pairs at most 1 mV.
-     - ``channel_offset`` row (20 samples, open)
+     - ``channel_offset`` row (20 samples, met)
    * - D3
      - Three subtractor mirrors of 800 um^2 gave 1.14 to 1.35 dB 3-sigma of offset.
      - serious
      - One pfet_01v8_lvt cascode mirror (channel A into node X). Channel B's cascode sinks
        from X directly. Mirror devices sized for sigma(dI/I) of 0.16 %.
-     - ``channel_offset`` row (open)
+     - ``channel_offset`` row (met)
    * - D4
      - A 0.31 dB sigma budget gave 0.93 dB 3-sigma, with no room for the scatter of a
        20-sample estimate.
      - serious
      - Budget sigma at most 0.20 dB and mean at most 0.05 dB.
-     - ``channel_offset`` row (open), ``offset_nominal`` row (no mismatch, +/-0.05 dB)
+     - ``channel_offset`` row (met), ``offset_nominal`` row (no mismatch, +/-0.05 dB, met)
    * - D5
      - A 10 MOhm ADC load returned to VSS drew 90 nA through R_out + R_f, a -1.1 dB offset.
      - serious
@@ -54,14 +55,14 @@ the README's table of results names. A row marked open missed its limit there an
        the mirror's compliance at both ends of the range.
      - serious
      - C_X of at least 50 pF across R_out puts the first pole at X.
-     - ``headroom_x_min`` and ``headroom_x_max`` rows (max open), ``ratio_range`` row
+     - ``headroom_x_min`` and ``headroom_x_max`` rows (met), ``ratio_range`` row
    * - D7
      - At the weak-inversion density of a constant-gm cell a 300 mV clip gives 11.8 to 13 dB
        of gain, and the slope falls to 135 to 148 mV/decade.
      - serious
      - Pairs at gm/ID of about 21 and the constant-gm reference device at the same density,
        so gm x R_L is a resistor ratio.
-     - ``stage_gain`` and ``stage_clip`` rows at every corner (open at ss_cold and ff_hot),
+     - ``stage_gain`` and ``stage_clip`` rows at every corner (met),
        ``slope`` row
    * - D8
      - The 2 MOhm / 10 pF input bias, stage 2 at 30 uA and stage 1's flicker noise at
@@ -77,8 +78,8 @@ the README's table of results names. A row marked open missed its limit there an
      - minor
      - An injector that shuts off once the cell conducts, and a clamp that holds the cell
        off below about 2 uA of IBIAS.
-     - ``startup`` row, ``bias_off`` row (supply current with IBIAS removed); the slope at
-       IBIAS of 8 and 12 uA is not built yet (open)
+     - ``startup`` row, ``bias_off`` row (supply current with IBIAS removed), ``slope_ibias``
+       row (the slope at IBIAS of 8 and 12 uA, met)
    * - D10
      - Readings 10 dB apart sample the stages' 10 dB log ripple at one phase.
      - minor
@@ -93,7 +94,7 @@ the README's table of results names. A row marked open missed its limit there an
      - Coupling-resistor and flicker noise raise the middle taps' floor to about 20 uV rms.
      - minor
      - The 20 pF input coupling of D8.
-     - ``ratio_range`` row, ``model_range`` stretch row (model not built yet)
+     - ``ratio_range`` row, ``model_range`` stretch row (met on the model)
    * - R1
      - R_out returns I_A - I_B (about +/-17 uA) into VMID. A divider's source resistance
        moves VMID by about 60 mV, and a phase read against VMID moves by 12 degrees or more
@@ -102,7 +103,7 @@ the README's table of results names. A row marked open missed its limit there an
      - The XOR's complementary load is filtered the same way and brought out as VPHSN, and
        the phase is read as VPHS - VPHSN. VMID is buffered so that X keeps its headroom.
        The phase bench adds two points at 80 degrees with A at 100 uV and 100 mV.
-     - ``phase_unequal`` row at every corner (open)
+     - ``phase_unequal`` row at every corner (met)
    * - R2
      - Transistors are silent in transient, so the range row misses the noise shift at the
        lowest level (about 0.33 dB at 100 uV by the plan's own floor).
@@ -150,7 +151,7 @@ the README's table of results names. A row marked open missed its limit there an
      - The device is off then (0.06 nA in a schematic run). The figure counts a switching
        device only while it carries at least 10 % of its bias; the bound stays 0.15 V. The
        0.06 V left is out of reach after three attempts (``doc/design_notes.md``).
-     - ``headroom_vds`` row (open, out of reach)
+     - ``headroom_vds`` row (open, out of reach after four records)
    * - F6
      - Precision resistors at w = 1 um, a 400 um single-finger pair and 28 MIM instances.
      - moderate
@@ -208,3 +209,43 @@ the README's table of results names. A row marked open missed its limit there an
      - minor
      - 31 unit cells, bit k switching 2^k of them.
      - ``trim_step_min`` and ``trim_step_max`` rows at every corner, ``trimmed_offset`` row
+   * - G1
+     - With the supply ramped over 1 ms and IBIAS present, NBS and NBR followed VDD while it
+       passed about 1.0 to 1.3 V, and the supply current peaked at 3.97 mA (ss_cold) and
+       4.65 mA (ff_hot), over the specification's 3.6 mA.
+     - serious
+     - A detector on vcm_ref closes each reference's diode past its replica while vcm_ref is
+       too low for the replica to conduct, so NBS and NBR sit at a diode's level.
+     - ``supply_ramp`` row at every corner (a 1 ms transient ramp, which gave the same peak as
+       a DC sweep of VDD within 1.2 %); the startup bench prints its own peak
+   * - G2
+     - The least V_DS was 0.021 V on the subtractor's input cascode at fs, 1.9 V, 85 C with
+       A at 100 uV, where the headroom row did not look; channel B's sum cascode kept 0.11 V
+       at the 1.9 V corners.
+     - serious
+     - Mirror mains at L = 19 (same area) for more V_SG at low current, their V_SD held by an
+       NBR unit through a resistor, and VMID at VDD - 0.69 V, so that X's window follows
+       VDD. The headroom figure is split: the rectifiers' small devices (out of reach, four
+       records, the analysis corrected) and every other stacked device, each naming its worst
+       device in the bench's log.
+     - ``headroom_vds`` and ``headroom_stack`` rows at every corner, ``headroom_stack_crossed``
+       in ``signoff/crossed.toml`` with the fs, 1.9 V, 85 C crossing added
+   * - G3
+     - A 2 pF sampling capacitor reset to VSS reads VMAG 6 to 7 dB low after a 1 us
+       acquisition; VMAG's source is about 133 kOhm behind 20 pF.
+     - serious
+     - The acquisition time for 0.1 dB and 0.5 degree is measured and stated in the datasheet
+       with each output's source impedance; the README's claim of a single ADC sample names
+       that condition. Buffered outputs are later work.
+     - ``make adc`` (the adc_sample bench at the three corners), recorded in the datasheet
+   * - G4
+     - The phase scale read 4.31, 4.82 and 5.52 mV a degree at ss_cold, tt and ff_hot, from
+       the XOR's NBS tail times its res_high_po loads.
+     - moderate
+     - The tail is ten NBR units, whose current times a res_high_po is flat.
+     - ``phase_scale`` row at every corner, 4.75 to 5.25 mV a degree
+   * - G5
+     - ``make sim`` took 16.6 minutes, its two benches one after the other.
+     - minor
+     - The two benches run at once.
+     - ``make sim``

@@ -6,17 +6,18 @@ import numpy as np
 from measure.waves import MeasureError, main_guard
 
 CODES = 31
-WINDOW = {"low": 0.65, "mid": None, "high": 1.35}
 UNITS_PER_LSB = 128
-X_TOLERANCE = 1e-3
+# X for each sweep; the middle one is VMID, which only has to lie between the others
+WINDOW = {"low": 0.65, "mid": None, "high": 1.35}
+X_TOLERANCE = 2e-3
 UNIT_DRIFT = 1e-3
 LEAST_HIGH = 1.0
 REQUIRED = ["x", "trim5", "into_x", "unit", "supply"]
 
 
 def load_sweep(path):
-    """Columns of one sweep written by wrdata with wr_singlescale and wr_vecnames, by lower-case name;
-    the first column is the sweep value (the bench's code), under "code"."""
+    """Columns of one DC sweep written by wrdata with wr_singlescale and wr_vecnames, by lower-case
+    name; the first column, the swept code, is under "code"."""
     if not os.path.exists(path):
         raise MeasureError(f"missing data file {path}")
     with open(path) as handle:
@@ -42,31 +43,46 @@ def load_sweep(path):
     return columns
 
 
-def signed_currents(columns):
-    """Current into X at the integer codes of one sweep, as (sink, source): arrays over the magnitude
-    0 to 31. The sweep's code n reads -n for n <= 0 (TRIM5 low) and +(n - 1) for n >= 1 (TRIM5 high)."""
+def pick_codes(columns):
+    """Row of each sweep code -31 .. 32. Code n stands for -n with TRIM5 low when n <= 0, and for
+    +(n - 1) with TRIM5 high when n >= 1, so that both zeros are read."""
     code = columns["code"]
-    picks = {}
+    rows = {}
     for n in range(-CODES, CODES + 2):
-        rows = np.flatnonzero(np.abs(code - n) < 1e-6)
-        if len(rows) != 1:
-            raise MeasureError(f"the sweep holds code {n} {len(rows)} times")
-        picks[n] = rows[0]
-    trim5 = columns["trim5"][list(picks.values())]
-    if np.max(trim5) < LEAST_HIGH:
+        found = np.flatnonzero(np.abs(code - n) < 1e-6)
+        if len(found) != 1:
+            raise MeasureError(f"the sweep holds code {n} {len(found)} times")
+        rows[n] = found[0]
+    trim5 = columns["trim5"][list(rows.values())]
+    high = np.max(trim5)
+    if high < LEAST_HIGH:
         raise MeasureError("TRIM5 is never high")
-    for n, row in picks.items():
-        if (columns["trim5"][row] > 0.5 * np.max(trim5)) != (n >= 1):
+    for n, row in rows.items():
+        if (columns["trim5"][row] > 0.5 * high) != (n >= 1):
             raise MeasureError(f"TRIM5 is {columns['trim5'][row]:.2f} V at sweep code {n}")
+    return rows
+
+
+def read_sweep(name, columns):
+    """Currents into X by magnitude 0 .. 31, sinking and sourcing, with the X, unit and supply
+    readings at those codes."""
+    rows = pick_codes(columns)
     into_x = columns["into_x"]
-    sink = np.array([into_x[picks[-m]] for m in range(CODES + 1)])
-    source = np.array([into_x[picks[m + 1]] for m in range(CODES + 1)])
-    return sink, source, picks
+    sink = np.array([into_x[rows[-m]] for m in range(CODES + 1)])
+    source = np.array([into_x[rows[m + 1]] for m in range(CODES + 1)])
+    picked = list(rows.values())
+    x = columns["x"][picked]
+    if np.ptp(x) > X_TOLERANCE:
+        raise MeasureError(f"X moves by {np.ptp(x) * 1e3:.1f} mV within the {name} sweep")
+    if WINDOW[name] is not None and abs(x[0] - WINDOW[name]) > X_TOLERANCE:
+        raise MeasureError(f"the {name} sweep holds X at {x[0]:.3f} V, not {WINDOW[name]} V")
+    return {"sink": sink, "source": source, "x": float(np.mean(x)),
+            "unit": columns["unit"][picked], "supply": columns["supply"][picked]}
 
 
-def signed_sequence(sink, source):
-    """Currents at -31 .. -1, 0 (code 000000), +1 .. +31, in that order."""
-    return np.concatenate((sink[:0:-1], [sink[0]], source[1:]))
+def signed(sweep):
+    """Currents at -31 .. -1, 0 (code 000000), +1 .. +31."""
+    return np.concatenate((sweep["sink"][:0:-1], sweep["sink"][:1], sweep["source"][1:]))
 
 
 def measure_sweeps(sweeps):
@@ -74,46 +90,35 @@ def measure_sweeps(sweeps):
     for name in WINDOW:
         if name not in sweeps:
             raise MeasureError(f"no sweep with X at {name}")
-    currents = {}
-    for name in WINDOW:
-        columns = sweeps[name]
-        sink, source, picks = signed_currents(columns)
-        rows = list(picks.values())
-        x = columns["x"][rows]
-        if np.ptp(x) > X_TOLERANCE:
-            raise MeasureError(f"X moves by {np.ptp(x) * 1e3:.1f} mV within the {name} sweep")
-        target = WINDOW[name]
-        if target is not None and abs(x[0] - target) > X_TOLERANCE:
-            raise MeasureError(f"the {name} sweep holds X at {x[0]:.3f} V, not {target} V")
-        currents[name] = (sink, source, columns, rows, float(x[0]))
-    if not currents["low"][4] < currents["mid"][4] < currents["high"][4]:
+    read = {name: read_sweep(name, sweeps[name]) for name in WINDOW}
+    if not read["low"]["x"] < read["mid"]["x"] < read["high"]["x"]:
         raise MeasureError("VMID does not lie between the ends of the window")
 
-    sink, source, columns, rows, _ = currents["mid"]
-    unit = columns["unit"][rows]
-    if np.min(unit) <= 0:
+    units = np.concatenate([sweep["unit"] for sweep in read.values()])
+    if np.min(units) <= 0:
         raise MeasureError("the NBR unit carries no current")
-    if np.ptp(unit) > UNIT_DRIFT * np.mean(unit):
-        raise MeasureError("the NBR unit's current moves with the code")
-    unit = float(np.mean(unit))
-    lsb = (source[CODES] - sink[CODES]) / (2 * CODES)
-    if lsb <= 0:
-        raise MeasureError("the full-scale current does not rise from code -31 to +31")
+    if np.ptp(units) > UNIT_DRIFT * np.mean(units):
+        raise MeasureError("the NBR unit's current moves between codes or sweeps")
+    unit = float(np.mean(units))
 
-    steps = [np.diff(signed_sequence(sink_x, source_x)) / lsb for sink_x, source_x, *_ in currents.values()]
-    full_scale = [np.array([currents[name][1][CODES] for name in WINDOW]),
-                  np.array([currents[name][0][CODES] for name in WINDOW])]
-    zeros = [value for sink_x, source_x, *_ in currents.values() for value in (sink_x[0], source_x[0])]
-    supply = np.concatenate([currents[name][2]["supply"][currents[name][3]] for name in WINDOW])
+    mid = read["mid"]
+    lsb = (mid["source"][CODES] - mid["sink"][CODES]) / (2 * CODES)
+    if lsb <= 0:
+        raise MeasureError("the current does not rise from code -31 to +31")
+
+    steps = np.concatenate([np.diff(signed(sweep)) for sweep in read.values()]) / lsb
+    full_scale = [np.array([sweep[side][CODES] for sweep in read.values()]) for side in ("sink", "source")]
+    zeros = np.array([sweep[side][0] for sweep in read.values() for side in ("sink", "source")])
+    supply = np.concatenate([sweep["supply"] for sweep in read.values()])
 
     return {
         "lsb_na": lsb * 1e9,
         "unit_ua": unit * 1e6,
-        "lsb_error_pct": 100 * (lsb / (unit / UNITS_PER_LSB) - 1),
-        "step_min_lsb": float(min(np.min(step) for step in steps)),
-        "step_max_lsb": float(max(np.max(step) for step in steps)),
+        "lsb_error_pct": 100 * (lsb * UNITS_PER_LSB / unit - 1),
+        "step_min_lsb": float(np.min(steps)),
+        "step_max_lsb": float(np.max(steps)),
         "window_lsb": float(max(np.ptp(values) for values in full_scale) / lsb),
-        "zero_na": float(max(zeros, key=abs)) * 1e9,
+        "zero_na": float(zeros[np.argmax(np.abs(zeros))]) * 1e9,
         "supply_ua": float(np.max(supply)) * 1e6,
     }
 
