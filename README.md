@@ -115,7 +115,10 @@ VMAG ripple 0.05 to 0.18 dB, node X 0.687 to 1.428 V, stage gain 9.76 to 10.14 d
 0.42. The phase bench ran at four crossings (ripple 0.22 to 0.85 degree), and the phase reading's shift with
 amplitude on the schematic at all 16 (-2.04 to +2.92 degrees). The headroom figure of the rectifier small
 devices is 0.030 to 0.107 V there. Each crossing that failed before its fix (slope, node X, stage gain and
-clip) is a row of `signoff/crossed.toml`.
+clip) is a row of `signoff/crossed.toml`, and so is fs, 1.9 V, 85 C with res and cap low, where the
+subtractor's input cascode kept 0.021 V before the cascode bias and VMID were changed (`headroom_stack_crossed`).
+These crossing figures were not rerun with the two modes and the new bias; the crossed configuration
+reruns its own rows in CI.
 
 ![VMAG over the ratio](doc/datasheet_vmag.png) ![VPHS - VPHSN over phase](doc/datasheet_phase.png)
 
@@ -129,6 +132,8 @@ make sim        # the whole IP at typical: VMAG over the function levels, VPHS o
 make check      # tests of the measurement code, the channel's GDS and extraction, the model, then signoff run on every configuration in signoff/ at once
 make crossings  # stage, loops, headroom, function and magnitude at the 16 crossings, outside CI
 make sweep      # the model at every corner and the transistors in 1 dB steps at typical, outside CI
+make trim-drift # five mismatch samples trimmed at 27 C and read at -20 and 85 C, outside CI
+make adc        # what a 2 pF sampling capacitor reads of VMAG and VPHS at the three corners, outside CI
 make datasheet  # the datasheet's plots and characteristics table from the last sign-off run (RUN=folder)
 ```
 
@@ -146,7 +151,7 @@ under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off.
 The whole-circuit benches simulate the channel as Magic extracts it from the layout, with its parallel
 fingers and series resistor segments merged by `tools/merge_fingers.py` (every capacitor kept), because the
 kit's behavioural res_xhigh_po and one device a finger made them five times slower. The bias cell, the
-subtractor and the XOR are not drawn yet and are simulated as schematics.
+subtractor, the XOR, the sign block and the trim DAC are not drawn yet and are simulated as schematics.
 
 ## Ports
 
@@ -169,9 +174,9 @@ subtractor and the XOR are not drawn yet and are simulated as schematics.
 | `netlist/` | one subcircuit a file: `lim_stage`, `ac_couple`, `rectifier`, `channel`, `subtractor`, `phase_xor`, `phase_sign`, `trim_dac`, `bias`, top `whilog` |
 | `layout/` | `channel.py`, the gdstk script that draws the channel |
 | `model/` | `whilog.va`, the envelope model for OpenVAF |
-| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage`, `headroom`, `step`, `loops` and `channel`, the model's block decks (`model_chain`, `model_blocks`), and the stimulus and ADC-load fixtures |
+| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage`, `headroom`, `step`, `loops`, `channel`, `trim` (the DAC alone at DC), `sign`, `ramp` (a 1 ms supply ramp) and `adc_sample`, the model's block decks (`model_chain`, `model_blocks`), and the stimulus and ADC-load fixtures |
 | `measure/` | Python measurements run as each bench's post, and the command benches of the bias loops and the model |
-| `signoff/` | the locked limits (an equal copy), the configurations (`whilog`, `channel` as drawn, `crossed`), the open items, and in `sweeps/` the 16 crossings and the model's fine sweep |
+| `signoff/` | the locked limits (an equal copy), the configurations (`whilog`, `channel` as drawn, `crossed`), the open items, and in `sweeps/` the 16 crossings, the model's fine sweep, the trim drift and the ADC sampling bench |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
 | `tools/` | the gm/ID table generator, the plot scripts (`plot.py` for `make sim`, `datasheet.py`), the layout PNG, the finger merger and the offset sensitivity run |
 | `doc/` | the datasheet and its plots, the sweep record, design notes, the design review table, gm/ID tables |
