@@ -16,15 +16,16 @@ XMGSRCON GSOURCE TRIM5 NBR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145
 XMGSRCOFF GSOURCE SIGNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bus cascodes, to X (sink) or to the mirror (source)
-* lvt at 10 nA/um or less, so that with NBR on the gate the bus sits at 0.21 to 0.39 V: the cells
-* keep 0.2 V of V_DS and the cascode 0.25 V or more with X at 0.65 V
+* lvt at about 10 nA/um at full scale, so that with NBR on the gate the bus sits at 0.21 to
+* 0.39 V: the cells keep 0.2 V of V_DS and the cascode 0.25 V or more with X at 0.65 V
 XMCSINK X GSINK BUS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 XMCSOURCE MIRROR_IN GSOURCE BUS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 
 * reversing mirror, cascoded, cascode gates I*R (0.12 V at full scale) below the main gates
 * pfet_01v8 rather than lvt: an lvt output with its gate at VDD let 11 nA into X at ff_hot
 * with TRIM at 000000. W/L 30 keeps the mains near weak inversion, V_SD 0.14 to 0.16 V at full
-* scale, so X reaches 1.35 V at 1.7 V; 750 um^2 a main for about 0.6 % sigma of mirror gain.
+* scale, so X reaches 1.35 V at 1.7 V. 750 um^2 a main gives about 0.6 % sigma of mirror gain
+* by the kit's 5.86 mV um.
 XMPIN PIN PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=5 nf=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
 XMQIN PGATE MIRROR_IN PIN VDD sky130_fd_pr__pfet_01v8 w=150 l=2 nf=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
 XRMIRROR PGATE MIRROR_IN VSS sky130_fd_pr__res_high_po w=0.35 l=128

@@ -45,52 +45,60 @@ and tail units interleaved, p+ guard rings, and the MIM capacitors in a band abo
 
 ## Results
 
-The figures are from `.ci/run` in a fresh clone of commit 99148f5 (`signoff run` on every configuration, 29.4 minutes on 8 cores),
-which ended in SIGNOFF OPEN for the whole IP and SIGNOFF PASS for the drawn channel and for the crossed
-corners. What stays open is the headroom row, out of reach after three recorded attempts, and one planted
-fault that the function rows do not catch (a listed miss, caught by the channel's slope row). With the release bars
-(`signoff run signoff/whilog.toml --release`, run on commit 339dca3) the whole IP reads SIGNOFF FAIL,
-because a release admits an open row only when it is out of reach, and the listed fault miss is not a row
-of that kind; the headroom row stands there as out of reach. The channel is simulated
-as extracted from its layout; the bias cell, the subtractor and the XOR are schematics. Corners: tt (1.8 V,
-27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
+The figures are from the spec stage of `.ci/run` in a fresh clone of commit db3166a, run on 8 cores while other simulations shared the machine and stopped after its spec stage, with three exceptions. The phase rows at ss_cold and ff_hot are from `signoff sim` runs of the phase bench before the sign block was added (its run at ff_hot in that CI run did not finish within the bench's 30 minutes, and the bench is now allowed an hour); at tt they are from a `signoff sim` run with the sign block in place. The trim DAC's rows are from `signoff sim signoff/whilog.toml trim` at commit 938eb69, whose DAC cells are four-device stacks (the run at db3166a had an earlier DAC whose bench refused its ss_cold sweep). The channel offset rows are from db3166a, whose DAC is off at code zero in both versions. What stays open is the headroom row of the rectifiers' small devices, out of reach after four recorded attempts, and one planted fault that the function rows do not catch (a listed miss, caught by the channel's slope row). The channel is simulated as extracted from its layout; the bias cell, the subtractor, the XOR, the sign block and the trim DAC are schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, read error after two-point calibration | at most 1 dB | 0.078 dB | | | met |
-| function, the same at every corner | at most 1 dB | 0.078 dB | 0.104 dB | 0.076 dB | met |
+| function_typical, read error after two-point calibration | at most 1 dB | 0.134 dB | | | met |
+| function, the same at every corner | at most 1 dB | 0.134 dB | 0.142 dB | 0.158 dB | met |
 | ratio_range, 100 uV to 100 mV against 3 mV | at least 60 dB | 60 dB | 60 dB | 60 dB | met |
-| slope | 160 to 190 mV/decade | 172.0 | 169.5 | 175.8 | met |
-| input_noise at 455 kHz | at most 15 nV/rtHz | 11.7 | 10.8 | 12.8 | met |
-| phase_linearity, 20 to 160 degrees at 10 mV | at most 3 degrees | 0.07 | 0.08 | 0.06 | met |
-| channel_offset, 20 mismatch samples at 1 mV | within +/-1 dB, 3-sigma | -0.52 to +0.49 dB | | | met |
-| supply_current | at most 3.6 mA | 1.50 mA | | | met |
-| startup, 20 us after the ramp | at least 0.5 mA | 1.09 mA | 0.91 mA | 1.36 mA | met |
-| model_slope, the model's slope against the transistors' | at most 3 % | 0.63 % | 0.07 % | 1.26 % | met (model) |
+| slope | 160 to 190 mV/decade | 171.2 | 168.8 | 174.9 | met |
+| input_noise at 455 kHz | at most 15 nV/rtHz | 11.8 | 10.9 | 12.9 | met |
+| phase_linearity, 20 to 160 degrees at 10 mV | at most 3 degrees | 0.0705 | 0.0855 | 0.0564 | met |
+| channel_offset, 20 mismatch samples at 1 mV, untrimmed | within +/-1 dB, 3-sigma | -0.532 to +0.504 dB | | | met |
+| supply_current | at most 3.6 mA | 1.48 mA | | | met |
+| startup, 20 us after the ramp | at least 0.5 mA | 1.03 mA | 0.854 mA | 1.29 mA | met |
+| model_slope, the model's slope against the transistors' | at most 3 % | 0.653 % | 0.208 % | 1.07 % | met (model) |
 | model_range, with the noise floor (stretch) | at least 70 dB | 79 dB | | | met (model) |
 
-The project's own rows:
+The modes' rows:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| magnitude_ripple, one ADC sample of VMAG - VMID | at most 0.2 dB | 0.083 | 0.050 | 0.142 | met |
-| phase_ripple, one ADC sample of VPHS - VPHSN | at most 1 degree | 0.42 | 0.25 | 0.74 | met |
-| phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | 1.19 | 2.91 | 1.11 | met |
-| vmag_settle, vphs_settle, after a 20 dB and a 90 degree step | at most 50 us | 30.1, 27.8 | 35.7, 32.3 | 26.8, 24.3 | met |
-| model_own_slope, the model's slope | 160 to 190 mV/decade | 170.9 | 169.3 | 173.6 | met (model) |
-| stage gain, stages 3 to 8 / 1 / 2 | 9.75 to 10.25 dB | 9.94 / 9.99 / 9.92 | 9.93 / 10.05 / 9.92 | 9.91 / 9.88 / 9.87 | met |
-| stage clip, stages 3 to 8 / 1 / 2 | 250 to 350 mV | 299 / 299 / 298 | 267 / 269 / 268 | 342 / 340 / 340 | met |
-| headroom_vds, least V_DS of a stacked device while it conducts | at least 0.15 V | | 0.061 V | | out of reach |
-| headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.712 to 1.264 V | | met |
-| offset_nominal, no mismatch | within +/-0.05 dB | +0.013 dB | | | met |
+| trimmed_offset, the same 20 samples after the bench's trim search | within +/-0.1 dB, 3-sigma | -0.046 to +0.044 dB | | | met |
+| trim_lsb, the trim step against one 128th of the NBR unit | within +/-5 % | +0.03 % | -2.77 % | +2.51 % | met |
+| trim_step_min, trim_step_max, over both signs and X at 0.65 V, VMID and 1.35 V | 0.5 to 1.5 LSB | 0.999 to 1.005 | 0.999 to 1.004 | 0.999 to 1.011 | met |
+| trim_window, full-scale change over X's window | at most 0.5 LSB | 0.0085 | 0.0094 | 0.0077 | met |
+| sign_errors, wrong sampled bits over 30 levels | 0 | 0 | 0 | 0 | met |
+| sign_zero_deg, sign_half_deg, where the bit changes about 0 and 180 degrees | within +/-3 degrees | 0.228, -0.604 | 0.576, -0.922 | 0.214, -0.285 | met |
+| psign_settle, after a sign change | at most 50 us | 28.1 | 38.2 | 20.9 | met |
+| sign_band, uncertain band at A = 100 uV, an estimate from .noise | at most 10 degrees | 7.87 | 4.77 | 8.7 | met |
+| phase_scale | 4.75 to 5.25 mV/degree | 4.995 | 4.962 | 5.048 | met |
+| supply_ramp, largest supply current over a 1 ms supply ramp | at most 3.6 mA | 1.48 | 1.23 | 1.85 | met |
+
+The project's other rows:
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| magnitude_ripple, one ADC sample of VMAG - VMID | at most 0.2 dB | 0.116 | 0.076 | 0.188 | met |
+| phase_ripple, one ADC sample of VPHS - VPHSN | at most 1 degree | 0.427 | 0.254 | 0.743 | met |
+| phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | 1.21 | 2.94 | 1.08 | met |
+| vmag_settle, vphs_settle, after a 20 dB and a 90 degree step | at most 50 us | 32.3, 27.9 | 36.8, 32.4 | 30, 24.4 | met |
+| model_own_slope, the model's slope | 160 to 190 mV/decade | 170.1 | 168.5 | 173.1 | met (model) |
+| stage gain, stages 3 to 8 / 1 / 2 | 9.75 to 10.25 dB | 9.94 / 9.99 / 9.92 | 9.93 / 10.1 / 9.92 | 9.91 / 9.88 / 9.87 | met |
+| stage clip, stages 3 to 8 / 1 / 2 | 250 to 350 mV | 299.0 / 299.2 / 298.3 | 267.0 / 269.2 / 267.7 | 342.5 / 340.2 / 339.9 | met |
+| headroom_vds, least V_DS of a rectifier small device while it conducts | at least 0.15 V | 0.0803 V | 0.058 V | 0.107 V | out of reach |
+| headroom_stack, least V_DS of every other stacked device | at least 0.15 V | 0.169 V | 0.167 V | 0.172 V | met |
+| headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.742 to 1.3 V | | met |
+| offset_nominal, no mismatch | within +/-0.05 dB | 0.00458 dB | | | met |
 | range_noise, range with the taps' noise shift | at least 60 dB | 60 | 60 | 60 | met |
-| slope_ibias, IBIAS at 8 and 12 uA (the model bench's transistor levels) | 160 to 190 mV/decade | 172.0, 172.0 | 169.5, 169.4 | 175.8, 175.8 | met |
-| bias loops: constant-gm and V_EB/R loop gain | below 1 | 0.41, 0.09 | 0.42, 0.07 | 0.41, 0.12 | met |
-| bias loops: NBS and NBR replica phase margin | at least 60 degrees | 82, 81 | 82, 80 | 82, 86 | met |
-| bias_nbr_ir, NBR unit x 15 kOhm | 59.4 to 61.8 mV | 60.5 | 60.2 | 61.0 | met |
-| vmid_centre, vmid_load | +/-40 mV, at most 20 mV | -1, 15 | -14, 17 | 16, 13 | met |
-| bias_off, supply current with IBIAS removed | at most 100 uA | 0.06 uA | 0.001 uA | 4.5 uA | met |
+| bias loops: constant-gm and V_EB/R loop gain | below 1 | 0.415, 0.0867 | 0.421, 0.0681 | 0.407, 0.119 | met |
+| bias loops: NBS and NBR replica phase margin | at least 60 degrees | 82.3, 81.2 | 82.4, 80.7 | 82.2, 86.3 | met |
+| bias_nbr_ir, NBR unit x 15 kOhm | 59.4 to 61.8 mV | 60.5 | 60.2 | 61 | met |
+| vmid_centre (VMID less VDD - 0.69 V), vmid_load | +/-40 mV, at most 20 mV | -1.23, 14.9 | 7.23, 17 | -6.22, 12.7 | met |
+| bias_off, supply current with IBIAS removed | at most 100 uA | 0.5 uA | 1.39 uA | 1.97 uA | met |
 | channel_slope (channel alone, signoff/channel.toml) | 160 to 190 mV/decade | 174.5 | 172.8 | 177.6 | met |
+
 
 The model (`model/whilog.va`, see the datasheet) takes every parameter from ngspice runs of the blocks at
 the corner and is compared with the transistors' magnitude levels at the same corner by the `model` bench.
@@ -101,9 +109,12 @@ against the transistors in 1 dB steps in [doc/sweeps.md](doc/sweeps.md).
 
 The channel offset's breakdown by device group is in `doc/design_notes.md`; after the rectifier tails were
 resized, the stage tails are the largest group. The channel passes DRC in both decks and LVS, and its planted
-layout fault (a missing via2) is caught by LVS. `headroom_vds` is unmet after three recorded attempts
-(`doc/attempts/`): the small devices of the rectifiers keep about 0.06 V while they conduct at 1.7 V, which
-the function rows tolerate at every corner.
+layout fault (a missing via2) is caught by LVS. The sign block's planted fault (channel B's comparator
+inputs crossed) read 36 wrong bits in its own run of the sign bench at tt, and the trim DAC's (half of
+bit 4's cells on bit 3's line) read a step of -15 LSB (`signoff sim` of each bench on a patched copy).
+`headroom_vds` is unmet after four recorded attempts (`doc/attempts/`): the small devices of the
+rectifiers keep about 0.06 V while they conduct at 1.7 V, which the function rows tolerate at every
+corner.
 
 ### Crossings
 

@@ -205,6 +205,29 @@ bench reads the settling from the cycle mean of the sample's error, because VMAG
 sign-off tool, so the first offset runs read no level before the search. Fix: the deck forms the reading
 with a B source (bench side, measurement only) and measures its node.
 
+## Offset trim
+
+**A single long device did not track the NBR unit.** A 0.47/20 unit cell moved by 23 % against the 18/6 NBR
+unit between ss_cold and ff_hot, because the kit's nfet_01v8 bins end at L = 20 um and the narrow bin
+behaves differently. Fix: each cell a stack of four 2.19/20 devices (W/L 2.19/80, about 3.5/128, because
+the 1 to 3 um bin carries about 15 % less current a square than the unit), each its own instance. A stack
+of eight 3.34/16 devices tracked better (1.3 % against 5.3 % over the corners) but made the function bench
+1.8 times slower against 1.3 times for four, so four were kept; trim_lsb reads -2.8 to +2.5 %.
+
+**lvt mirror leaked into X.** With TRIM at 000000 an lvt output device with its gate at VDD let 11.6 nA into
+X at ff_hot, about 0.02 dB in the untrimmed rows. Fix: the reversing mirror in pfet_01v8, 0.10 nA.
+
+**VCAS on the cascodes left no room at X.** On the sum cascodes' gate (1.36 to 1.48 V) the DAC's cascodes held
+the bus at 0.94 V at tt and left saturation for X below about 1 V. Fix: lvt cascodes with NBR on the gate;
+the VCAS port is unused.
+
+**DC sweeps of the DAC with the live bias cell.** Every point of a DC sweep is solved afresh, and with the
+bias cell in the circuit each needed gmin stepping (2 to 6 minutes a corner); in a first version 2 of 5
+mismatch samples fell back to a transient operating point and one settled with the NBR unit 0.8 % low. Fix:
+the bench takes the bias cell's operating point, holds NBR, VMID and nbr_tail in sources, switches the cell
+off and sweeps the codes in three DC sweeps with nodesets on the stacks' lowest nodes and the mirror gates.
+A transient code sweep did not settle, because the stack nodes charge at 31 nA.
+
 ## Phase sign
 
 **Static flip-flop flipped at clock edges.** A static master-slave flip-flop with transmission gates changed
