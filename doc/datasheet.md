@@ -93,8 +93,11 @@ A system trims once, with both inputs fed the same signal (1 mV each in the offs
 3. Set TRIM4..0 to n and TRIM5 high if the offset was negative (VMAG read low), low if positive.
 
 The offset bench runs exactly this search inside one transient for each of 20 mismatch samples, then
-reads a trimmed level. Trimmed at 27 C, the code holds the offset within the figures of the trim drift
-record (`make trim-drift`) at -20 and 85 C.
+reads a trimmed level: the channel offset falls from -0.53 to +0.50 dB (3 sigma) to -0.046 to +0.044 dB
+(spec stage of a clean-clone CI run at db3166a). A code found at 27 C moves with temperature by the
+offset's own drift, which the sweep record gives for the samples read there (`make trim-drift`).
+The step is 0.052 dB at typical and about 0.054 and 0.056 dB at ss_cold and ff_hot, from the DAC's
+step current and the subtractor's R_out and slope at each corner.
 
 ### ADC interface
 
@@ -193,10 +196,14 @@ steps; its results are in [the sweep record](sweeps.md).
 
 ## Open rows
 
-The least V_DS of the rectifier's small devices while they conduct is 0.061 V at ss_cold against the
-project's own 0.15 V, in the run of the table above. Three attempts to raise it are recorded
-(doc/attempts/), and the stack below the subtractor's node X at 1.7 V leaves too little for four devices
-at 0.15 V each. Every row of the specification is met at that corner, but the margin is small.
+The least V_DS of the rectifier's small devices while they conduct is 0.058 V at ss_cold against the
+project's own 0.15 V (spec stage of a clean-clone CI run at db3166a). Four attempts to raise it are
+recorded (doc/attempts/): at 1.7 V the node X's floor leaves about 0.24 V above the risen rectifier
+sources for the small device and the sum cascode together. Every row of the specification is met at that
+corner, but the margin is small. Every other stacked device keeps at least 0.167 V at the three corners.
+
+The characteristics table above is from the run at 99148f5, before the two modes and the bias and
+subtractor changes; the README's table of results gives the figures of the present circuit.
 
 One planted circuit fault, a rectifier pair drawn with its big and small devices swapped, is not caught
 by the function rows, because the two-point calibration absorbs the lost slope; the channel's slope row catches it (10.1 mV/decade in the fault's run of the

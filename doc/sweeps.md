@@ -47,3 +47,24 @@ slightly high near 250 uV (+0.23 dB), so its slope is 0.7 % under the transistor
 the difference at the top was not looked into. The 1 dB steps show the transistors' log ripple at 0.28 dB,
 against 0.25 dB read from the 6 dB steps of the model bench's own run, so the 6 dB levels of the
 ratio_range row do not hide a larger ripple between them.
+
+## Offset trim over temperature
+
+`make trim-drift` runs the offset bench's own trim search on five mismatch samples at typical
+(`signoff/sweeps/trim_drift.toml`, `measure/trim_drift.py`): each sample is read untrimmed and trimmed at
+27 C, and then, in the same ngspice run and with the same code, read again at -20 C and at 85 C with the
+untrimmed bench's three levels. The rows allow +/-0.15 dB at each end. The figures below are from one run
+in the work tree at commit 938eb69 (trim DAC of four-device stacks), which ran beside a clean-clone CI run
+and was stopped before it ended, so only the samples listed were read.
+
+| sample | untrimmed at 27 C, dB | code | trimmed at 27 C, dB | at -20 C, dB | at 85 C, dB |
+|---|---|---|---|---|---|
+| 1 | | | | refused | refused |
+| 2 | -0.343 | +7 | +0.018 | -0.025 | +0.076 |
+
+Sample 1 was refused by the measurement: one of its 0 dB levels had not settled (its last two quarters
+differed by 0.096 dB against the 0.05 dB that the offset bench allows). Which of its three reads it was is
+not recorded in the log, and the cause was not looked into. Samples 3 to 5 were not read. The drift seen in
+sample 2, -0.04 dB at -20 C and +0.06 dB at 85 C, is inside the +/-0.08 dB that the offset's own
+temperature dependence was expected to give.
+
