@@ -11,10 +11,12 @@
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
-* both at 1 mV, then A 6 dB either side for the local slope, then 1 mV again with the trim code set;
-* each level lasts 32 IF cycles
+* both at 1 mV, then A 6 dB either side for the local slope, 32 IF cycles each, then 1 mV again with
+* the trim code set for 160 cycles
 * a lead-in level (step -1) lets the circuit start before the first measured level
-BSTEP step 0 V = floor(time/level) - 1
+* The trimmed level is five levels long, because a small sourcing code (1 to 3 LSB) slews the DAC's
+* reversing mirror from VDD at 31 to 94 nA: at 3 LSB it was still moving by 0.1 dB 50 us after the code.
+BSTEP step 0 V = min(floor(time/level) - 1, 3)
 .func amplitude_a(k) {k < 1 ? 1m : k < 2 ? 1.99526m : k < 3 ? 0.501187m : 1m}
 BAMPA ampa 0 V = amplitude_a(v(step))
 BAMPB ampb 0 V = 1m
@@ -59,7 +61,7 @@ save v(step) v(ampa) v(ampb) v(vmag) v(vmid) v(reading)
 let level = 32/455e3
 let stop_at = 4*level
 stop when time > $&stop_at
-tran 20n 351.6u 0 40n
+tran 20n 632.9u 0 40n
 
 * each level read over its last quarter
 let from0 = 2*level - level/4

@@ -228,6 +228,11 @@ the bench takes the bias cell's operating point, holds NBR, VMID and nbr_tail in
 off and sweeps the codes in three DC sweeps with nodesets on the stacks' lowest nodes and the mirror gates.
 A transient code sweep did not settle, because the stack nodes charge at 31 nA.
 
+**Trimmed level unsettled at small sourcing codes.** At code +3 the trimmed level's last two quarters
+differed by 0.097 dB (sample 1 of the offset bench, clean-clone CI run at 938eb69), because the reversing
+mirror's gates, held at VDD while the DAC sinks or is off, slew down at the 94 nA of three cells. Fix in the
+bench: the trimmed level lasts 160 IF cycles, read in its last 40. The DAC itself was not changed.
+
 ## Phase sign
 
 **Static flip-flop flipped at clock edges.** A static master-slave flip-flop with transmission gates changed

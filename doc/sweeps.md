@@ -62,9 +62,11 @@ and was stopped before it ended, so only the samples listed were read.
 | 1 | | | | refused | refused |
 | 2 | -0.343 | +7 | +0.018 | -0.025 | +0.076 |
 
-Sample 1 was refused by the measurement: one of its 0 dB levels had not settled (its last two quarters
-differed by 0.096 dB against the 0.05 dB that the offset bench allows). Which of its three reads it was is
-not recorded in the log, and the cause was not looked into. Samples 3 to 5 were not read. The drift seen in
+Sample 1 was refused by the measurement: its trimmed level at 27 C had not settled (its last two quarters
+differed by 0.096 dB against the 0.05 dB that the offset bench allows), because at its code, +3, the DAC's
+reversing mirror slews from VDD at 94 nA. Its reads at -20 and 85 C with that code gave -0.014 and
++0.056 dB. The offset bench's trimmed level has since been made five times longer; this record was not
+run again with it. Samples 3 to 5 were not read. The drift seen in
 sample 2, -0.04 dB at -20 C and +0.06 dB at 85 C, is inside the +/-0.08 dB that the offset's own
 temperature dependence was expected to give.
 
