@@ -3,7 +3,7 @@ import os
 
 import numpy as np
 
-from measure.waves import PERIOD, MeasureError, load, main_guard, window_mean
+from measure.waves import PERIOD, MeasureError, band_entry, load, main_guard, window_mean
 
 COLUMNS = ["time", "vmag", "vmid", "vphs", "vphsn", "samplem", "samplep", "samplen"]
 
@@ -35,16 +35,7 @@ def acquisition_time(time, error, start, stop, band):
     interpolated at its edge."""
     time, error = cycle_mean(time, error)
     inside = (time >= start + PERIOD / 2) & (time <= stop - PERIOD / 2)
-    t, e = time[inside], error[inside]
-    outside = np.flatnonzero(np.abs(e) > band)
-    if len(outside) == 0:
-        raise MeasureError(f"the sample is within its band from the start at {start * 1e6:.1f} us")
-    last = outside[-1]
-    if last == len(t) - 1:
-        raise MeasureError(f"the sample never comes within {band * 1e3:.3f} mV in the acquisition at {start * 1e6:.1f} us")
-    edge = np.sign(e[last]) * band
-    fraction = (e[last] - edge) / (e[last] - e[last + 1])
-    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+    return band_entry(time[inside], error[inside], band, f"the acquisition at {start * 1e6:.1f} us") - start
 
 
 def sampled(time, output, sample, window):

@@ -4,7 +4,7 @@ import os
 import numpy as np
 
 from measure.levels import level_spans, read_levels, settled
-from measure.waves import MeasureError, load, main_guard
+from measure.waves import MeasureError, band_entry, load, main_guard
 
 COLUMNS = ["time", "step", "ampa", "ampb", "phase", "vmag", "vmid", "vphs", "vphsn"]
 LEVELS = 4
@@ -17,17 +17,7 @@ def settling_time(time, value, span, target, tolerance):
     band's edge. It must fall before the last quarter, over which target is averaged."""
     start, end, quarter = span
     inside = (time >= start) & (time <= end)
-    t = time[inside]
-    error = value[inside] - target
-    outside = np.flatnonzero(np.abs(error) > tolerance)
-    if len(outside) == 0:
-        raise MeasureError(f"the output is within its band from the start of the level at {start * 1e6:.1f} us")
-    last = outside[-1]
-    if last == len(t) - 1:
-        raise MeasureError(f"the output never settles in the level at {start * 1e6:.1f} us")
-    edge = np.sign(error[last]) * tolerance
-    fraction = (error[last] - edge) / (error[last] - error[last + 1])
-    settle = t[last] + fraction * (t[last + 1] - t[last])
+    settle = band_entry(time[inside], value[inside] - target, tolerance, f"the level at {start * 1e6:.1f} us")
     if settle > end - quarter:
         raise MeasureError(f"the output settles only {(settle - start) * 1e6:.1f} us into the level at "
                            f"{start * 1e6:.1f} us, inside the last quarter it is read against")

@@ -69,6 +69,20 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(v, t) / (stop - start))
 
 
+def band_entry(time, error, tolerance, what):
+    """Time after which |error| stays within tolerance, interpolated at the band's edge; WHAT names the
+    window in the errors raised when the error starts inside the band or never settles."""
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if len(outside) == 0:
+        raise MeasureError(f"the output is within its band from the start of {what}")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"the output never settles within {tolerance:.4g} in {what}")
+    edge = np.sign(error[last]) * tolerance
+    fraction = (error[last] - edge) / (error[last] - error[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
 def line_fit(x, y):
     """Least-squares line y = slope * x + intercept."""
     x = np.asarray(x, dtype=float)
