@@ -170,7 +170,7 @@ subtractor, the XOR, the sign block and the trim DAC are not drawn yet and are s
 |---|---|---|
 | INAP, INAN | in | measured input, differential, driven through 1 kOhm a side, AC-coupled on chip |
 | INBP, INBN | in | reference input, same interface |
-| VMAG | out | magnitude, VMID + slope x log10(A/B) + trim; load 2 pF to VSS and 10 MOhm to VMID; source impedance about 133 kOhm |
+| VMAG | out | magnitude, VMID + slope x log10(A/B) + trim; load 2 pF to VSS and 10 MOhm to VMID; source impedance about 133 kOhm (adc_sample bench at tt, schematic subtractor) |
 | VPHS, VPHSN | out | phase, read as VPHS - VPHSN, about 5.0 mV a degree at every corner; same load each |
 | PSIGN | out | 1.8 V CMOS, high while A leads B, averaged over about ten IF cycles; drives 1 pF |
 | TRIM5 ... TRIM0 | in | 1.8 V CMOS static code, sign and magnitude: TRIM5 high sources into the subtractor node (VMAG up), low sinks; TRIM4 to TRIM0 count steps of about 0.05 dB; 000000 and 100000 turn every cell off |

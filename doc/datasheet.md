@@ -28,8 +28,8 @@ VPHS - VPHSN.
 |---|---|---|
 | INAP, INAN | in | channel A, differential, to be driven through 1 kOhm a side; AC-coupled on chip (20 pF, 4 MOhm) |
 | INBP, INBN | in | channel B, the same |
-| VMAG | out | VMID + slope x log10(A/B) + trim; drives 2 pF to VSS and 10 MOhm to VMID; source impedance 133 kOhm |
-| VPHS, VPHSN | out | phase, read as VPHS - VPHSN; each drives the same load as VMAG; 385 kOhm each |
+| VMAG | out | VMID + slope x log10(A/B) + trim; drives 2 pF to VSS and 10 MOhm to VMID; source impedance 133 kOhm (adc_sample bench at tt, schematic) |
+| VPHS, VPHSN | out | phase, read as VPHS - VPHSN; each drives the same load as VMAG; 385 kOhm each (the same run) |
 | PSIGN | out | 1.8 V CMOS, high while A leads B; drives 1 pF |
 | TRIM5 ... TRIM0 | in | 1.8 V CMOS static trim code, sign (TRIM5) and magnitude (TRIM4 to TRIM0) |
 | VMID | out | output reference near VDD - 0.69 V, buffered, for the ADC's negative input |
