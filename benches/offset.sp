@@ -12,10 +12,9 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
 * both at 1 mV, then A 6 dB either side for the local slope, 32 IF cycles each, then 1 mV again with
-* the trim code set for 160 cycles
+* the trim code set for 48 cycles, read in its last 12: a sourcing code of one LSB slews the DAC's
+* reversing mirror from VDD in about 10 us
 * a lead-in level (step -1) lets the circuit start before the first measured level
-* The trimmed level is five levels long, because a small sourcing code (1 to 3 LSB) slews the DAC's
-* reversing mirror from VDD at 31 to 94 nA: at 3 LSB it was still moving by 0.1 dB 50 us after the code.
 BSTEP step 0 V = min(floor(time/level) - 1, 3)
 .func amplitude_a(k) {k < 1 ? 1m : k < 2 ? 1.99526m : k < 3 ? 0.501187m : 1m}
 BAMPA ampa 0 V = amplitude_a(v(step))
@@ -25,19 +24,22 @@ BAMPB ampb 0 V = 1m
 BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - (v(step)+1)*level)
 XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
-* trim code, sign and magnitude, at zero until the search sets it; 10 kOhm and the pin give real edges
+* trim code, sign and magnitude, at zero until the search sets it, then eased in over 200 ns from the
+* stop, so that the resumed transient meets no step
+.func code_edge(t) {min(max((t - 4*level)/200n, 0), 1)}
 VCODE5 code5 0 0
 VCODE4 code4 0 0
 VCODE3 code3 0 0
 VCODE2 code2 0 0
 VCODE1 code1 0 0
 VCODE0 code0 0 0
-BTRIM5 drive5 0 V = v(code5)*v(vdd)
-BTRIM4 drive4 0 V = v(code4)*v(vdd)
-BTRIM3 drive3 0 V = v(code3)*v(vdd)
-BTRIM2 drive2 0 V = v(code2)*v(vdd)
-BTRIM1 drive1 0 V = v(code1)*v(vdd)
-BTRIM0 drive0 0 V = v(code0)*v(vdd)
+BTRIM5 drive5 0 V = v(code5)*v(vdd)*code_edge(time)
+BTRIM4 drive4 0 V = v(code4)*v(vdd)*code_edge(time)
+BTRIM3 drive3 0 V = v(code3)*v(vdd)*code_edge(time)
+BTRIM2 drive2 0 V = v(code2)*v(vdd)*code_edge(time)
+BTRIM1 drive1 0 V = v(code1)*v(vdd)*code_edge(time)
+BTRIM0 drive0 0 V = v(code0)*v(vdd)*code_edge(time)
+* 10 kOhm to each pin, a driver's output resistance
 RTRIM5 drive5 trim5 10k
 RTRIM4 drive4 trim4 10k
 RTRIM3 drive3 trim3 10k
@@ -61,7 +63,7 @@ save v(step) v(ampa) v(ampb) v(vmag) v(vmid) v(reading)
 let level = 32/455e3
 let stop_at = 4*level
 stop when time > $&stop_at
-tran 20n 632.9u 0 40n
+tran 20n 386.8u 0 40n
 
 * each level read over its last quarter
 let from0 = 2*level - level/4

@@ -24,13 +24,15 @@ XMCSOURCE MIRROR_IN GSOURCE BUS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=1 a
 * reversing mirror, cascoded, cascode gates I*R (0.12 V at full scale) below the main gates
 * pfet_01v8 rather than lvt: an lvt output with its gate at VDD let 11 nA into X at ff_hot
 * with TRIM at 000000. W/L 30 keeps the mains near weak inversion, V_SD 0.14 to 0.16 V at full
-* scale, so X reaches 1.35 V at 1.7 V. 750 um^2 a main gives about 0.6 % sigma of mirror gain
-* by the kit's 5.86 mV um.
-XMPIN PIN PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=5 nf=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
-XMQIN PGATE MIRROR_IN PIN VDD sky130_fd_pr__pfet_01v8 w=150 l=2 nf=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
+* scale, so X reaches 1.35 V at 1.7 V. 47 um^2 a main: the gates start at VDD (mirror off) and
+* slew down at the cells' own current, 1.6 pF in about 10 us at one LSB (750 um^2 took over
+* 100 us at three). Mirror gain sigma about 3 % by the kit's 5.86 mV um in weak inversion,
+* 0.1 LSB at a typical code of 3, 1 LSB only at full scale.
+XMPIN PIN PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=37.5 l=1.25 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XMQIN PGATE MIRROR_IN PIN VDD sky130_fd_pr__pfet_01v8 w=37.5 l=0.5 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
 XRMIRROR PGATE MIRROR_IN VSS sky130_fd_pr__res_high_po w=0.35 l=128
-XMPOUT POUT PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=5 nf=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
-XMQOUT X MIRROR_IN POUT VDD sky130_fd_pr__pfet_01v8 w=150 l=2 nf=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
+XMPOUT POUT PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=37.5 l=1.25 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XMQOUT X MIRROR_IN POUT VDD sky130_fd_pr__pfet_01v8 w=37.5 l=0.5 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
 * mirror held off while sinking
 XMPOFF PGATE TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

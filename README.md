@@ -45,7 +45,7 @@ and tail units interleaved, p+ guard rings, and the MIM capacitors in a band abo
 
 ## Results
 
-The figures are from the spec stage of `.ci/run` in a fresh clone of commit db3166a, run on 8 cores while other simulations shared the machine and stopped after its spec stage, with three exceptions. The phase rows at ss_cold and ff_hot are from `signoff sim` runs of the phase bench before the sign block was added (its run at ff_hot in that CI run did not finish within the bench's 30 minutes, and the bench is now allowed an hour); at tt they are from a `signoff sim` run with the sign block in place. The trim DAC's rows are from `signoff sim signoff/whilog.toml trim` at commit 938eb69, whose DAC cells are four-device stacks (the run at db3166a had an earlier DAC whose bench refused its ss_cold sweep). The channel offset rows are from db3166a, whose DAC is off at code zero in both versions; its trimmed level lasted 32 IF cycles with the earlier DAC, and all 20 samples settled there, while with the present DAC a code of +3 needed longer, so the trimmed level now lasts 160 cycles. What stays open is the headroom row of the rectifiers' small devices, out of reach after four recorded attempts, and one planted fault that the function rows do not catch (a listed miss, caught by the channel's slope row). The channel is simulated as extracted from its layout; the bias cell, the subtractor, the XOR, the sign block and the trim DAC are schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
+The figures are from the spec stage of `.ci/run` in a fresh clone of commit db3166a, run on 8 cores while other simulations shared the machine and stopped after its spec stage, with three exceptions. The phase rows at ss_cold and ff_hot are from `signoff sim` runs of the phase bench before the sign block was added (its run at ff_hot in that CI run did not finish within the bench's 30 minutes, and the bench is now allowed an hour); at tt they are from a `signoff sim` run with the sign block in place. The trim DAC's rows are from `signoff sim signoff/whilog.toml trim` at commit 938eb69, whose DAC cells are four-device stacks (the run at db3166a had an earlier DAC whose bench refused its ss_cold sweep). The channel offset rows are from db3166a, whose DAC is off at code zero in both versions; its trimmed level lasted 32 IF cycles with the earlier DAC, and all 20 samples settled there, while a code of +3 needed longer with the four-device cells and a large reversing mirror; that mirror is now 1/16 of its gate area and the trimmed level lasts 48 cycles. What stays open is the headroom row of the rectifiers' small devices, out of reach after four recorded attempts, and one planted fault that the function rows do not catch (a listed miss, caught by the channel's slope row). The channel is simulated as extracted from its layout; the bias cell, the subtractor, the XOR, the sign block and the trim DAC are schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|

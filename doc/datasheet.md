@@ -91,9 +91,9 @@ A system trims once, with both inputs fed the same signal (1 mV each in the offs
 1. Set TRIM to 000000 and read VMAG - VMID, together with readings at +/-6 dB to get the local slope.
 2. Take the offset in dB, divide by 0.052 dB and round to the nearest integer n, at most 31.
 3. Set TRIM4..0 to n and TRIM5 high if the offset was negative (VMAG read low), low if positive.
-4. Wait before reading VMAG again: a small sourcing code slews the DAC's reversing mirror from VDD at
-   its own few tens of nA, and at 3 LSB VMAG was still moving by 0.1 dB 50 us after the code was set.
-   The offset bench waits 280 us.
+4. Wait before reading VMAG again. A sourcing code turns on the DAC's reversing mirror, whose gates
+   start at VDD and slew down at the cells' own current, about 10 us at one LSB. The offset bench reads
+   its trimmed level 79 to 105 us after the code is set.
 
 The offset bench runs exactly this search inside one transient for each of 20 mismatch samples, then
 reads a trimmed level: the channel offset falls from -0.53 to +0.50 dB (3 sigma) to -0.046 to +0.044 dB

@@ -230,8 +230,16 @@ A transient code sweep did not settle, because the stack nodes charge at 31 nA.
 
 **Trimmed level unsettled at small sourcing codes.** At code +3 the trimmed level's last two quarters
 differed by 0.097 dB (sample 1 of the offset bench, clean-clone CI run at 938eb69), because the reversing
-mirror's gates, held at VDD while the DAC sinks or is off, slew down at the 94 nA of three cells. Fix in the
-bench: the trimmed level lasts 160 IF cycles, read in its last 40. The DAC itself was not changed.
+mirror's gates, held at VDD while the DAC sinks or is off, slew down at the 94 nA of three cells. A first fix
+in the bench (a trimmed level of 160 IF cycles) made every offset run 2.3 times longer. Fix: the mirror's
+mains at 37.5/1.25 instead of 150/5 (the same W/L, 1/16 of the gate), so one LSB slews them in about 10 us;
+the trimmed level lasts 48 cycles. Its gain sigma rises to about 3 %, 0.1 LSB at a typical code.
+
+**An ngspice overflow voided one offset run.** In the CI run at 418b83c, sample 19 of the offset bench ended
+in `Error: 2.01078e+156, 2 out of range for ^`, from the voltage coefficient of a res_xhigh_po body, so a
+Newton iteration had diverged. The same sample ran through on this machine. The deck stepped the trim pins'
+drive at the resume, a change without a breakpoint. Fix: the code is eased in over 200 ns from the stop.
+Whether this removes the cause on the CI machine is known only from the next CI run.
 
 ## Phase sign
 
