@@ -17,7 +17,7 @@ setup:
 # the drawn channel; the GDS is built, never committed
 layout: build/gds/channel.gds
 
-build/gds/channel.gds: layout/channel.py
+build/gds/channel.gds: layout/channel.py layout/devices.py
 	$(PYTHON) layout/channel.py
 
 # Magic's extraction of the channel with its fingers and resistor segments merged, which the

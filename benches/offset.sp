@@ -24,28 +24,32 @@ BAMPB ampb 0 V = 1m
 BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - (v(step)+1)*level)
 XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
-* trim code, sign and magnitude, at zero until the search sets it, then eased in over 200 ns from the
-* stop, so that the resumed transient meets no step
-.func code_edge(t) {min(max((t - 4*level)/200n, 0), 1)}
+* trim code, sign and magnitude, at zero until the search sets it
 VCODE5 code5 0 0
 VCODE4 code4 0 0
 VCODE3 code3 0 0
 VCODE2 code2 0 0
 VCODE1 code1 0 0
 VCODE0 code0 0 0
-BTRIM5 drive5 0 V = v(code5)*v(vdd)*code_edge(time)
-BTRIM4 drive4 0 V = v(code4)*v(vdd)*code_edge(time)
-BTRIM3 drive3 0 V = v(code3)*v(vdd)*code_edge(time)
-BTRIM2 drive2 0 V = v(code2)*v(vdd)*code_edge(time)
-BTRIM1 drive1 0 V = v(code1)*v(vdd)*code_edge(time)
-BTRIM0 drive0 0 V = v(code0)*v(vdd)*code_edge(time)
-* 10 kOhm to each pin, a driver's output resistance
+BTRIM5 drive5 0 V = v(code5)*v(vdd)
+BTRIM4 drive4 0 V = v(code4)*v(vdd)
+BTRIM3 drive3 0 V = v(code3)*v(vdd)
+BTRIM2 drive2 0 V = v(code2)*v(vdd)
+BTRIM1 drive1 0 V = v(code1)*v(vdd)
+BTRIM0 drive0 0 V = v(code0)*v(vdd)
+* 10 kOhm and 20 pF at each pin, so that the resumed transient meets a 200 ns edge rather than a step
 RTRIM5 drive5 trim5 10k
 RTRIM4 drive4 trim4 10k
 RTRIM3 drive3 trim3 10k
 RTRIM2 drive2 trim2 10k
 RTRIM1 drive1 trim1 10k
 RTRIM0 drive0 trim0 10k
+CTRIM5 trim5 0 20p
+CTRIM4 trim4 0 20p
+CTRIM3 trim3 0 20p
+CTRIM2 trim2 0 20p
+CTRIM1 trim1 0 20p
+CTRIM0 trim0 0 20p
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid psign trim5 trim4 trim3 trim2 trim1 trim0 ibias vdd 0 whilog
 

@@ -238,7 +238,9 @@ the trimmed level lasts 48 cycles. Its gain sigma rises to about 3 %, 0.1 LSB at
 **An ngspice overflow voided one offset run.** In the CI run at 418b83c, sample 19 of the offset bench ended
 in `Error: 2.01078e+156, 2 out of range for ^`, from the voltage coefficient of a res_xhigh_po body, so a
 Newton iteration had diverged. The same sample ran through on this machine. The deck stepped the trim pins'
-drive at the resume, a change without a breakpoint. Fix: the code is eased in over 200 ns from the stop.
+drive at the resume, a change without a breakpoint. Fix: 20 pF at each trim pin with its 10 kOhm, so the
+resumed transient meets a 200 ns edge. (A first fix eased the drive in by a function of time, which held
+the code off in `make trim-drift`, whose later reads start again from time zero.)
 Whether this removes the cause on the CI machine is known only from the next CI run.
 
 ## Phase sign

@@ -53,20 +53,18 @@ ratio_range row do not hide a larger ripple between them.
 `make trim-drift` runs the offset bench's own trim search on five mismatch samples at typical
 (`signoff/sweeps/trim_drift.toml`, `measure/trim_drift.py`): each sample is read untrimmed and trimmed at
 27 C, and then, in the same ngspice run and with the same code, read again at -20 C and at 85 C with the
-untrimmed bench's three levels. The rows allow +/-0.15 dB at each end. The figures below are from one run
-in the work tree at commit 938eb69 (trim DAC of four-device stacks), which ran beside a clean-clone CI run
-and was stopped before it ended, so only the samples listed were read.
+untrimmed bench's three levels. The rows allow +/-0.15 dB at each end. The figures below are from
+`make trim-drift` in the work tree at commit 80ff266 with the offset bench's trim pins given 20 pF (the
+state of the next commit), extracted channel, all five samples read (about 9 CPU-minutes a sample).
 
 | sample | untrimmed at 27 C, dB | code | trimmed at 27 C, dB | at -20 C, dB | at 85 C, dB |
 |---|---|---|---|---|---|
-| 1 | | | | refused | refused |
-| 2 | -0.343 | +7 | +0.018 | -0.025 | +0.076 |
+| 1 | -0.142 | +3 | +0.013 | -0.015 | +0.055 |
+| 2 | -0.343 | +7 | +0.021 | -0.021 | +0.080 |
+| 3 | -0.043 | +1 | +0.006 | -0.026 | +0.051 |
+| 4 | -0.106 | +2 | +0.000 | -0.037 | +0.053 |
+| 5 | +0.042 | -1 | -0.009 | -0.018 | +0.011 |
 
-Sample 1 was refused by the measurement: its trimmed level at 27 C had not settled (its last two quarters
-differed by 0.096 dB against the 0.05 dB that the offset bench allows), because at its code, +3, the DAC's
-reversing mirror slews from VDD at 94 nA. Its reads at -20 and 85 C with that code gave -0.014 and
-+0.056 dB. The offset bench's trimmed level has since been made five times longer; this record was not
-run again with it. Samples 3 to 5 were not read. The drift seen in
-sample 2, -0.04 dB at -20 C and +0.06 dB at 85 C, is inside the +/-0.08 dB that the offset's own
-temperature dependence was expected to give.
+Both rows are met. Against its 27 C reading the trimmed offset moves by -0.01 to -0.04 dB at -20 C and
+by +0.02 to +0.06 dB at 85 C, with the same sign in every sample, codes -1 to +7.
 
