@@ -14,20 +14,23 @@ all: check
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# the drawn channel; the GDS is built, never committed
-layout: build/gds/channel.gds
+# the drawn blocks; the GDS is built, never committed
+BLOCKS := channel subtractor bias phase_xor phase_sign trim_dac
+layout: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/channel.gds: layout/channel.py layout/devices.py
-	$(PYTHON) layout/channel.py
+build/gds/%.gds: layout/%.py layout/devices.py
+	$(PYTHON) layout/$*.py
 
-# Magic's extraction of the channel with its fingers and resistor segments merged, which the
+# Magic's extraction of each block with its fingers and resistor segments merged, which the
 # whole-circuit benches simulate
-extracted: build/merged/channel.spice
+extracted: $(BLOCKS:%=build/merged/%.spice)
 
-build/merged/channel.spice: build/gds/channel.gds tools/merge_fingers.py netlist/channel.spice netlist/lim_stage.spice netlist/ac_couple.spice netlist/rectifier.spice
-	signoff extract signoff/channel.toml channel
+build/merged/channel.spice: netlist/lim_stage.spice netlist/ac_couple.spice netlist/rectifier.spice
+
+build/merged/%.spice: build/gds/%.gds tools/merge_fingers.py netlist/%.spice
+	signoff extract signoff/$*.toml $*
 	mkdir -p build/merged
-	$(PYTHON) tools/merge_fingers.py build/extracted/channel.spice $@
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # the envelope model, compiled for ngspice; built, never committed
 model: build/model/whilog.osdi
@@ -37,7 +40,7 @@ build/model/whilog.osdi: model/whilog.va
 	openvaf $< -o $@
 
 layout-png: layout
-	$(PYTHON_EXE) tools/layout_png.py build/gds/channel.gds doc/channel_layout.png
+	for block in $(BLOCKS); do $(PYTHON_EXE) tools/layout_png.py build/gds/$$block.gds doc/$${block}_layout.png; done
 
 # the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees, the two
 # benches at once. signoff sim exits non-zero on a missed row; the plots still need every level, so a
@@ -54,11 +57,11 @@ bench: extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; the pending list is printed first. The three runs go at once, so that the
-# drawn channel's and the crossings' runs fill the cores beside the long phase runs of the whole IP; each
-# run's report is printed when all have ended, and any run that fails fails the check.
+# every configuration, whole; the pending list is printed first. The runs go at once, so that the drawn
+# blocks' and the crossings' runs fill the cores beside the long phase runs of the whole IP; each run's
+# report is printed when all have ended, and any run that fails fails the check.
 SIDE_JOBS ?= 2
-check: test extracted model
+check: test layout extracted model
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@mkdir -p build/check; status=0; pids=""; \
 	for config in $(CONFIGS); do \

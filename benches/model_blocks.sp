@@ -54,6 +54,9 @@ RPHSA VPHSA VMID 1meg
 RPHSB VPHSB VMID 1meg
 ISUMA IA 0 40u
 ISUMB IB 0 40u
+* An ideal sink leaves IA free to fall: the extracted subtractor's operating point put IA at -3.6e7 V,
+* with the mirror off.
+.nodeset v(ia)={vdd-0.7}
 
 .control
 set num_threads=1

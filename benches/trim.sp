@@ -40,15 +40,15 @@ XDUT x trim5 trim4 trim3 trim2 trim1 trim0 nbr_held vcas vddt 0 trim_dac
 VUNIT tail unit 0
 XUNIT unit nbr_held 0 0 sky130_fd_pr__nfet_01v8 w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* starting guesses for the fresh solutions: the bias cell off, the sourcing mirror, and the cells'
-* lowest stack nodes
+* starting guesses for the fresh solutions: the bias cell off and the sourcing mirror
 .nodeset v(xbias.gate_n)=0 v(xbias.gate_p)=0 v(xbias.casp)=0 v(xbias.cascode_n)=0 v(xbias.veb_g)=0
 .nodeset v(xbias.veb_p)=0 v(nbr)=0 v(nbs)=0 v(vcm)=0 v(vcas)=0 v(vmid)=0
 .nodeset v(xdut.pgate)={vdd-1.0} v(xdut.mirror_in)={vdd-1.12}
-.nodeset v(xdut.c4_0_3)=15m v(xdut.c4_1_3)=15m v(xdut.c4_2_3)=15m v(xdut.c4_3_3)=15m v(xdut.c4_4_3)=15m v(xdut.c4_5_3)=15m v(xdut.c4_6_3)=15m v(xdut.c4_7_3)=15m
-.nodeset v(xdut.c4_8_3)=15m v(xdut.c4_9_3)=15m v(xdut.c4_10_3)=15m v(xdut.c4_11_3)=15m v(xdut.c4_12_3)=15m v(xdut.c4_13_3)=15m v(xdut.c4_14_3)=15m v(xdut.c4_15_3)=15m
-.nodeset v(xdut.c3_0_3)=15m v(xdut.c3_1_3)=15m v(xdut.c3_2_3)=15m v(xdut.c3_3_3)=15m v(xdut.c3_4_3)=15m v(xdut.c3_5_3)=15m v(xdut.c3_6_3)=15m v(xdut.c3_7_3)=15m
-.nodeset v(xdut.c2_0_3)=15m v(xdut.c2_1_3)=15m v(xdut.c2_2_3)=15m v(xdut.c2_3_3)=15m v(xdut.c1_0_3)=15m v(xdut.c1_1_3)=15m v(xdut.c0_0_3)=15m
+
+* 1 TOhm from every node to ground, 1 pA at X: without it the extracted DAC's fresh solutions landed
+* up to 0.1 LSB off at a few sink codes (-18, -26, -27 at tt), while the schematic's did not. The
+* extraction leaves the stacks' inner nodes unnamed, so they take no nodeset.
+.options rshunt=1e12
 
 .control
 set num_threads=1

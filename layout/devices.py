@@ -105,19 +105,21 @@ def ring(x0, y0, x1, y1, well=False):
     return ox0, oy0, ox1, oy1
 
 
-def mos_row(x0, y0, width, length, gates, nodes, connect, ring_left=None, kind="nfet"):
-    """MOS fingers on one diffusion, gate pads below it, in a tap ring. kind is nfet, pfet or nfet_lvt.
+def mos_row(x0, y0, width, length, gates, nodes, connect, ring_left=None, kind="nfet", tapped=True):
+    """MOS fingers on one diffusion, gate pads below it, in a tap ring unless tapped is False (for rows that
+    share a ring drawn by their script). kind is nfet, nfet_lvt, pfet or pfet_lvt.
 
     gates[i] lies between nodes[i] and nodes[i + 1]. connect(x, y, net) wires a gate pad or a stripe from
     (x, y) to its net. An end finger whose gate is on its outer node is a dummy, tied to that node at the
-    pad: all three of its terminals on one net, so LVS drops it. Returns the ring's outer box.
+    pad: all three of its terminals on one net, so LVS drops it. Returns the ring's outer box, or None.
     """
     w, l = nm(width), nm(length)
     pitch = l + SD
     x1 = x0 + len(gates) * pitch + SD
+    pfet = kind.startswith("pfet")
     box(DIFF, x0, y0, x1, y0 + w)
-    box(PSDM if kind == "pfet" else NSDM, x0 - 125, y0 - 125, x1 + 125, y0 + w + 125)
-    if kind == "nfet_lvt":
+    box(PSDM if pfet else NSDM, x0 - 125, y0 - 125, x1 + 125, y0 + w + 125)
+    if kind.endswith("_lvt"):
         box(LVTN, x0 - 180, y0 - PAD, x1 + 180, y0 + w + 180)
 
     # gates and pads
@@ -151,8 +153,9 @@ def mos_row(x0, y0, width, length, gates, nodes, connect, ring_left=None, kind="
         dummy_end = (j == 0 and gates[0] == net) or (j == len(nodes) - 1 and gates[-1] == net)
         box(MET1, cx - STRIP // 2, y0 - 530 if dummy_end else y0, cx + STRIP // 2, y0 + w)
         connect(cx, y0 + w // 2, net)
-    return ring(ring_left or x0 - RING_GAP, y0 - PAD - PAD_GAP, x1 + RING_GAP, y0 + w + RING_GAP,
-                well=kind == "pfet")
+    if tapped:
+        return ring(ring_left or x0 - RING_GAP, y0 - PAD - PAD_GAP, x1 + RING_GAP, y0 + w + RING_GAP, well=pfet)
+    return None
 
 
 def stripes(x0, length, nodes):
@@ -216,6 +219,74 @@ def mim(x, y, side):
     box(MET3, x - 300, y - 300, x + s + 300, y + s + 300)
     cuts(VIA3, x + 500, y + 3300, x + s - 500, y + 4700, 200, 600)
     return s
+
+
+# --- met2 bus bands and met3 trunks ---
+
+SUPPLIES = ("VDD", "VSS")
+BANDS = []
+
+
+class Band:
+    """met2 buses across a block, one a net, that stripes, gate pads and plates reach by met1 verticals (or
+    met3 ones, from a plate). Every band joins the block's register for pack_trunks()."""
+    gap, track, width = 1200, 800, 400
+
+    def __init__(self, nets):
+        self.nets = list(dict.fromkeys(nets))
+        self.hits = []
+        BANDS.append(self)
+
+    def place(self, y):
+        self.y = {net: y + self.gap + self.width // 2 + i * self.track for i, net in enumerate(self.nets)}
+        return y + self.gap + len(self.nets) * self.track
+
+    def add(self, net, x, y, layer=MET1):
+        self.hits.append((net, x, y, layer))
+
+    def draw(self, trunks):
+        spans = {}
+        for net, x, y, layer in self.hits:
+            bus = self.y[net]
+            sign = 1 if bus > y else -1
+            if layer == MET1:
+                vwire(MET1, x, y, bus + sign * 160, STRIP)
+                via(VIA1, x, bus)
+            else:
+                vwire(MET3, x, y, bus + sign * 300, 600)
+                via(VIA2, x, bus)
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net, (low, high) in spans.items():
+            if net in trunks:
+                low = min(low, trunks[net])
+                via(VIA2, trunks[net], self.y[net], 2 if net in SUPPLIES else 1)
+            hwire(MET2, low - 400, high + 400, self.y[net], self.width)
+
+
+def pack_trunks(ports):
+    """One met3 trunk a net left of the block, joining its buses in every band; trunks whose spans do not
+    meet share a track. The ports are labelled on their trunks."""
+    reach = {}
+    for band in BANDS:
+        for net, _, _, _ in band.hits:
+            reach.setdefault(net, set()).add(band.y[net])
+    trunks, ends = {"VDD": -1500, "VSS": -3500}, []
+    for net in sorted(reach, key=lambda n: min(reach[n])):
+        if net in SUPPLIES or (len(reach[net]) < 2 and net not in ports):
+            continue
+        low, high = min(reach[net]) - 400, max(reach[net]) + 400
+        track = next((t for t, end in enumerate(ends) if end + 1000 < low), len(ends))
+        if track == len(ends):
+            ends.append(0)
+        ends[track] = high
+        trunks[net] = -5500 - 1000 * track
+        vwire(MET3, trunks[net], low, high, 400)
+    for net in SUPPLIES:
+        vwire(MET3, trunks[net], min(reach[net]) - 600, max(reach[net]) + 600, 1200)
+    for net in ports:
+        label(MET3, net, trunks[net], min(reach[net]))
+    return trunks
 
 
 # --- finger orders ---

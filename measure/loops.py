@@ -55,21 +55,51 @@ def subckt(text, name):
     raise MeasureError(f"no subcircuit {name} in the netlist")
 
 
-def opened_copy(text, loop, device, terminal, cell="bias"):
+def same_device(words, schematic_words):
+    """Whether an extracted MOS line has the schematic device's model, gate and drain and source nets.
+    Extraction renumbers the devices but keeps the schematic's net names."""
+    if len(words) < 6 or len(schematic_words) < 6:
+        return False
+    drain, gate, source = (word.lower() for word in schematic_words[1:4])
+    return (words[5] == schematic_words[5] and words[2].lower() == gate
+            and {words[1].lower(), words[3].lower()} == {drain, source})
+
+
+def opened_copy(text, loop, device, terminal, cell="bias", schematic=None):
     """A copy of the cell named CELL_LOOP whose DEVICE has its TERMINAL on a new node; the node that
-    used to drive it and the new node are two more ports, in that order."""
+    used to drive it and the new node are two more ports, in that order. In an extracted cell, which has
+    no such name, the device is the one line that connects as DEVICE does in the SCHEMATIC text."""
     header, body = subckt(text, cell)
+    names = [line.split()[0].lower() if line.split() else "" for line in body]
+    target = None
+    if device.lower() in names:
+        target = names.index(device.lower())
+        net = None
+    elif schematic is not None:
+        wanted = next((line.split() for line in subckt(schematic, cell)[1]
+                       if line.split() and line.split()[0].lower() == device.lower()), None)
+        if wanted is None:
+            raise MeasureError(f"no device {device} in the schematic of {cell}")
+        found = [index for index, line in enumerate(body) if same_device(line.split(), wanted)]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} devices of {cell} connect as {device} does")
+        target = found[0]
+        net = wanted[1 + terminal].lower()
+    if target is None:
+        raise MeasureError(f"no device {device} in {cell}")
     driven = None
     copy = []
-    for line in body:
+    for index, line in enumerate(body):
         words = line.split()
-        if words and words[0].lower() == device.lower():
-            driven = words[1 + terminal]
-            words[1 + terminal] = "loop_input"
+        if index == target:
+            position = 1 + terminal
+            if net is not None and terminal != 1:
+                # drain and source may come swapped out of the extraction
+                position = 1 if words[1].lower() == net else 3
+            driven = words[position]
+            words[position] = "loop_input"
             line = " ".join(words)
         copy.append(line)
-    if driven is None:
-        raise MeasureError(f"no device {device} in {cell}")
     ports = header.split()[2:]
     # a driven node that is already a port gets a second port, tied to it outside
     extra = "loop_driven" if driven.lower() in (port.lower() for port in ports) else driven
@@ -189,9 +219,11 @@ def run(folder):
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's models and cells")
     with open(netlist) as handle:
         cells = handle.read()
+    with open(os.path.join(ROOT, "netlist", "bias.spice")) as handle:
+        schematic = handle.read()
     with open(os.path.join(folder, "loops_opened.spice"), "w") as handle:
         for loop, (device, terminal) in OPENINGS.items():
-            handle.write(opened_copy(cells, loop, device, terminal) + "\n")
+            handle.write(opened_copy(cells, loop, device, terminal, schematic=schematic) + "\n")
     with open(TEMPLATE) as handle:
         text = deck(handle.read(), header, netlist)
     with open(os.path.join(folder, "loops.sp"), "w") as handle:

@@ -37,6 +37,27 @@ def test_opened_copy_of_a_port_adds_its_own_port():
     assert "XMN1 NBS loop_input VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2" in text
 
 
+EXTRACTED = """* the same cell as extracted
+.subckt bias IBIAS NBS VDD VSS
+XM0 NBS NBS VSS VSS sky130_fd_pr__nfet_01v8 l=2 nf=1 w=6
+XM1 VDD gate_p drain VDD sky130_fd_pr__pfet_01v8_lvt l=4 nf=4 w=80
+.ends bias
+"""
+
+
+def test_opened_copy_finds_an_extracted_device_by_its_nets():
+    text = loops.opened_copy(EXTRACTED, "cgm", "XMP1", 1, schematic=CELL)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt bias_cgm IBIAS NBS VDD VSS gate_p loop_input"
+    assert lines[2].split()[:4] == ["XM1", "VDD", "loop_input", "drain"]
+
+
+def test_opened_copy_needs_one_matching_device():
+    doubled = EXTRACTED.replace(".ends", "XM2 VDD gate_p drain VDD sky130_fd_pr__pfet_01v8_lvt l=4\n.ends")
+    with pytest.raises(MeasureError):
+        loops.opened_copy(doubled, "cgm", "XMP1", 1, schematic=CELL)
+
+
 def test_opened_copy_needs_the_device():
     with pytest.raises(MeasureError):
         loops.opened_copy(CELL, "leg", "XMV4", 0)

@@ -36,10 +36,21 @@ ratio, and feeds the rectifier tails from core and V_EB/R currents in equal part
 times a res_high_po is flat over process and temperature. The slope is that product times R_out. VMID sits
 at VDD/2 + 0.15 V, the centre of the subtractor node's window.
 
-The channel is drawn (`layout/channel.py`, gdstk): the stages in columns with the rectifier that taps each
-one's input, the stage input pairs in common centroid with dummies, each rectifier's big and small devices
-and tail units interleaved, p+ guard rings, and the MIM capacitors in a band above the devices. It is
-285,450 um^2 and passes DRC in KLayout's and Magic's decks and LVS against `netlist/channel.spice`.
+Every leaf block is drawn by its own short gdstk script in `layout/`, which share the device-drawing
+functions of `layout/devices.py`, and each passes DRC in KLayout's and Magic's decks, LVS against its
+netlist and its own row on its extracted netlist in `signoff/NAME.toml`. The whole-IP benches simulate
+all six as extracted, with their fingers and resistor segments merged (`make extracted`); the wiring
+between the blocks is still the estimated load on IA and IB. Areas are signoff's figures from each
+block's own configuration.
+
+| block | area, um^2 | matching as drawn | layout |
+|---|---|---|---|
+| channel (two) | 285,450 | stage pairs in common centroid with dummies, each rectifier's devices and tail units interleaved, MIMs in a band above | [picture](doc/channel_layout.png) |
+| subtractor | 168,122 | mirror mains ABBA in one row, cascodes ABBAABBA, dummies at the ends, C_X as a stacked MIM array with X on met4 between VSS on met3 and met5 | [picture](doc/subtractor_layout.png) |
+| bias | 134,886 | the 1 : 4 pair with the unit in the centre, eight PNPs around a dummy, the gate_p and veb_p mirrors in mirrored rows | [picture](doc/bias_layout.png) |
+| phase_xor | 57,390 | quad with common centroids, lower pair and loads interleaved, the couplings mirror images | [picture](doc/phase_xor_layout.png) |
+| trim_dac | 19,908 | 31 cells in a 32-slot array, bits paired about the centre, dummy columns, mirror mains ABBA | [picture](doc/trim_dac_layout.png) |
+| phase_sign | 12,259 | the two comparators mirror images about one axis, each input pair interleaved | [picture](doc/phase_sign_layout.png) |
 
 ![The drawn channel](doc/channel_layout.png)
 
@@ -183,11 +194,11 @@ subtractor, the XOR, the sign block and the trim DAC are not drawn yet and are s
 | folder | content |
 |---|---|
 | `netlist/` | one subcircuit a file: `lim_stage`, `ac_couple`, `rectifier`, `channel`, `subtractor`, `phase_xor`, `phase_sign`, `trim_dac`, `bias`, top `whilog` |
-| `layout/` | `channel.py`, the gdstk script that draws the channel |
+| `layout/` | one gdstk script a block (`channel`, `subtractor`, `bias`, `phase_xor`, `trim_dac`, `phase_sign`) and `devices.py`, the device-drawing functions they share |
 | `model/` | `whilog.va`, the envelope model for OpenVAF |
-| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage`, `headroom`, `step`, `loops`, `channel`, `trim` (the DAC alone at DC), `sign`, `ramp` (a 1 ms supply ramp) and `adc_sample`, the model's block decks (`model_chain`, `model_blocks`), and the stimulus and ADC-load fixtures |
+| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage`, `headroom`, `step`, `loops`, `channel`, `trim` (the DAC alone at DC), `sign`, `ramp` (a 1 ms supply ramp) and `adc_sample`, one short bench a drawn block (`NAME_block`), the model's block decks (`model_chain`, `model_blocks`), and the stimulus and ADC-load fixtures |
 | `measure/` | Python measurements run as each bench's post, and the command benches of the bias loops and the model |
-| `signoff/` | the locked limits (an equal copy), the configurations (`whilog`, `channel` as drawn, `crossed`), the open items, and in `sweeps/` the 16 crossings, the model's fine sweep, the trim drift and the ADC sampling bench |
+| `signoff/` | the locked limits (an equal copy), the configurations (`whilog`, one a drawn block, `crossed`), the open items, and in `sweeps/` the 16 crossings, the model's fine sweep, the trim drift and the ADC sampling bench |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
-| `tools/` | the gm/ID table generator, the plot scripts (`plot.py` for `make sim`, `datasheet.py`), the layout PNG, the finger merger and the offset sensitivity run |
+| `tools/` | the gm/ID table generator, the plot scripts (`plot.py` for `make sim`, `datasheet.py`), the layout PNGs, the finger merger and the offset sensitivity run |
 | `doc/` | the datasheet and its plots, the sweep record, design notes, the design review table, gm/ID tables |

@@ -119,9 +119,9 @@ stimulus.
 
 ## Characteristics
 
-Every figure comes from ngspice on the transistors, with the channel as extracted from its layout
-(`layout/channel.py`, with its fingers merged) and the bias cell, subtractor and XOR as schematics with
-estimated wire loads, unless it is marked model. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+Every figure comes from ngspice on the transistors, with every block as extracted from its layout
+(`layout/*.py`, with fingers and resistor segments merged) and the wiring between the blocks as an
+estimated load on IA and IB, unless it is marked model. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The
 input noise is from `.noise`, because ngspice's devices are silent in a transient, with the bodies of
 the input bias resistors added by hand, because the kit's model leaves them silent. The ratio range is
@@ -179,6 +179,21 @@ The channel offset over 20 mismatch samples, and the input noise density:
 The outputs after a 20 dB step of A and a 90 degree step of the phase, with their ripple:
 
 ![Step responses](datasheet_step.png)
+
+## Area
+
+Each block is drawn on its own; the top level that places them and wires them together is not drawn
+yet. The areas are signoff's figures from each block's own configuration (`signoff/NAME.toml`).
+
+| block | area, um^2 |
+|---|---|
+| channel, two of them | 2 x 285,450 |
+| subtractor | 168,122 |
+| bias | 134,886 |
+| phase_xor | 57,390 |
+| trim_dac | 19,908 |
+| phase_sign | 12,259 |
+| sum of the blocks | 963,465 |
 
 The drawn channel (one of two):
 

@@ -318,6 +318,55 @@ column and height.
 20 pF coupling, because it counts met4 over met3 even where capm screens them. Fix: met4 only as the exit bar
 with one row of via3 (37 fF).
 
+**LU.3 in Magic's deck only.** The first subtractor and bias cell failed Magic's "P-diff distance to N-tap
+must be < 15.0um" (51 and 91 places) while KLayout's deck passed them: in a ring with taps only at its sides,
+the middle of a pfet finger taller than about 28 um lies more than 15 um from an n-tap. Fix: the subtractor's
+79 um fingers in three tiers of 26 um whose rings share their sides, the bias cell's pfet fingers at 20 um.
+
+**Shared ring sides without met1.** Where one island's ring shares the previous island's right side, the
+mcons that `ring()` puts down its left side had no met1 over them (met1.4). Fix: a met1 strip over each
+shared side.
+
+**Stacked MIM: via3 under capm2.** A via3 on an m3_1 plate lies on the same met4 plane as the capm2 above it
+in Magic, and cap2m.8 failed where the two met. Fix: each unit's via3 row in a strip just below its m3_2 plate.
+Magic counts the X met4 over the VSS met3 as wiring, about 4.4 pF from X to VSS, in parallel with C_X's 100 pF.
+
+**Each resistor segment brings its own contact.** Magic extracts res_high_po_1p41 with about 255 Ohm of
+contact a segment, so a resistor drawn in many short segments reads high: with 40 um segments the bias cell's
+NBR unit read 4.4 % low (XR1 5 % high in two segments, XRV 2.7 % high in 16). Drawing the segments shorter to
+make up for it failed LVS, which compares resistor length within 1 %. Fix: 80 um segments, XR1 in one segment
+whose far end returns beside it; NBR now reads 0.6 % low at tt. R_out, in two 2.85 um segments, reads about
+1 % above the schematic's single device.
+
+**A fixed NBR in a block bench.** The XOR alone read 5.53 mV/degree at ss_cold and 4.53 at ff_hot with NBR
+from a fixed 4 uA into an 18/6 diode, because a fixed current does not follow the res_high_po sheet as the
+bias cell's NBR does. Fix: the block bench takes NBR from the bias cell, 5.06 to 5.19 mV/degree.
+
+**licon.8a on short gates, Magic only.** The sign block's l = 0.15 gates gave 112 errors in Magic's deck: it
+wants poly 0.08 um past a poly licon in one direction, and a pad as wide as the gate gave 0.05 on every side.
+Fix: a poly head 0.27 um wide under each short gate's contact.
+
+**A MIM lane on a supply trunk.** The averaging capacitor of the sign block, with its lanes on its right,
+brought its `average` lane down onto the VSS trunk at the block's edge, and LVS lost the net. Fix: the lanes
+leave on the capacitor's left, between it and its resistor.
+
+**Latch-up in the DAC's cell array.** Stacks of four 20 um gates under poly bars across the whole array put
+the inner n-diffusion nodes 20 to 60 um from the ring, past LU.2's 15 um to a p-tap. Fix: the array in four
+groups of eight cells, each no wider than about 27 um, with a contacted p-tap column between groups.
+
+**NBR shorted to VSS in the DAC.** The first extraction joined NBR and VSS: each group's source strap ran over
+the spare dummy in the middle of the array, whose nodes are tied to NBR. Fix: a separate met1 strap from
+each active column down to the ring.
+
+**The extracted DAC's fresh DC solutions.** With the DAC as extracted, the trim bench's code sweeps landed up to
+0.1 LSB off at a few sink codes (steps of 0.60 and 1.43 LSB at -18, -26 and -27, tt), while the schematic's
+were clean with or without the nodesets on the stacks' lowest nodes, which the extraction does not name.
+Fix: `.options rshunt=1e12` in the trim bench (1 pA at X); the steps read 0.999 to 1.006 LSB again.
+
+**Loop openings named by device.** The loops bench opened each bias loop at a device named in the schematic
+(XMP1 and others), which the extracted bias cell numbers afresh. Fix: in an extracted cell the device is the
+one that connects as the schematic's does (model, gate, drain and source nets).
+
 ## Whole circuit
 
 **Last level cut to a stub.** The first stepped benches ran to exactly seven levels, so the level counter
