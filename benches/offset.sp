@@ -37,7 +37,7 @@ BTRIM3 drive3 0 V = v(code3)*v(vdd)
 BTRIM2 drive2 0 V = v(code2)*v(vdd)
 BTRIM1 drive1 0 V = v(code1)*v(vdd)
 BTRIM0 drive0 0 V = v(code0)*v(vdd)
-* 10 kOhm and 20 pF at each pin, so that the resumed transient meets a 200 ns edge rather than a step
+* 10 kOhm and 20 pF at each pin, a driver and its wiring, so that the code arrives with a 200 ns edge
 RTRIM5 drive5 trim5 10k
 RTRIM4 drive4 trim4 10k
 RTRIM3 drive3 trim3 10k
@@ -58,6 +58,12 @@ CPSIGN psign 0 1p
 
 * the reading, for the search's measurements only
 BREAD reading 0 V = v(vmag) - v(vmid)
+
+* Straight to gmin stepping for the operating point: in 3 of 63 offset runs (three CI runs) the first Newton
+* iterations diverged and overflowed a res_xhigh_po's voltage coefficient, an ngspice error that voids
+* the run, although gmin stepping then found the point. Without them the same point is found, to
+* 0 V at every node of sample 14.
+.options noopiter
 
 .control
 set num_threads=1

@@ -235,13 +235,14 @@ in the bench (a trimmed level of 160 IF cycles) made every offset run 2.3 times 
 mains at 37.5/1.25 instead of 150/5 (the same W/L, 1/16 of the gate), so one LSB slews them in about 10 us;
 the trimmed level lasts 48 cycles. Its gain sigma rises to about 3 %, 0.1 LSB at a typical code.
 
-**An ngspice overflow voided one offset run.** In the CI run at 418b83c, sample 19 of the offset bench ended
-in `Error: 2.01078e+156, 2 out of range for ^`, from the voltage coefficient of a res_xhigh_po body, so a
-Newton iteration had diverged. The same sample ran through on this machine. The deck stepped the trim pins'
-drive at the resume, a change without a breakpoint. Fix: 20 pF at each trim pin with its 10 kOhm, so the
-resumed transient meets a 200 ns edge. (A first fix eased the drive in by a function of time, which held
-the code off in `make trim-drift`, whose later reads start again from time zero.)
-Whether this removes the cause on the CI machine is known only from the next CI run.
+**An ngspice overflow voided offset runs.** In the CI run at 418b83c, sample 19 of the offset bench ended in
+`Error: 2.01078e+156, 2 out of range for ^`, and in the one at 51f63f3, with every block extracted, samples 14
+and 16 did (`8.17304e+195`, in a res_xhigh_po body of the XOR). The error comes from the voltage coefficient of
+a res_xhigh_po while the first plain Newton iterations of the operating point diverge; ngspice then finds the
+point by gmin stepping and runs on, but the error voids the run. A first guess, that the step of the trim
+pins at the resume caused it, was wrong: the pins got 20 pF, and the error came back before any transient.
+Fix: `.options noopiter` in the offset bench, which goes straight to gmin stepping. Sample 14 run by hand
+gave no error and the same operating point, to 0 V at all 478 nodes.
 
 ## Phase sign
 
