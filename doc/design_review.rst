@@ -201,8 +201,9 @@ column names the row or run that covers each case; its status (met, or open and 
      - In the stacked C_X, met4 is both XCX1's top plate and XCX2's bottom plate, but both
        netlist lines named IB first.
      - minor
-     - XCX2 written VSS first, so met3 and met5 at VSS shield X on met4 once drawn.
-     - the subtractor's LVS, when it is drawn
+     - XCX2 written VSS first, so met3 and met5 at VSS shield X on met4; drawn so in
+       layout/subtractor.py.
+     - the subtractor's LVS (match in the CI run at ae6b01f)
    * - M6
      - Binary-weighted DAC devices at 1 % current sigma give the major carry 0.37 LSB sigma of
        DNL.

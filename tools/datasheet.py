@@ -385,8 +385,8 @@ MAKERS = {"vmag": vmag_plot, "phase": phase_plot, "phase_ratio": phase_ratio_plo
 
 # characteristics table
 
-# row of the sign-off configuration, words, and what was simulated: the whole IP with the extracted
-# channel, the model, or a block's schematic
+# row of the sign-off configuration, words, and what was simulated: the blocks as extracted (the whole IP,
+# or the trim DAC with the bias cell) or the model
 CHARACTERISTICS = [
     ("ratio_range", "ratio range within +/-1 dB", "extracted"),
     ("slope", "slope", "extracted"),
@@ -407,7 +407,7 @@ CHARACTERISTICS = [
     ("sign_half_deg", "phase less 180 degrees where PSIGN changes about 180 degrees", "extracted"),
     ("sign_band", "uncertain band of PSIGN at A = 100 uV, half-width, an estimate from .noise", "extracted"),
     ("psign_settle", "PSIGN settling after a sign change", "extracted"),
-    ("trim_lsb", "trim step against its design ratio (one 128th of the NBR unit)", "schematic"),
+    ("trim_lsb", "trim step against its design ratio (one 128th of the NBR unit)", "extracted"),
     ("supply_ramp", "largest supply current over a slow supply ramp", "extracted"),
     ("model_own_slope", "model slope", "model"),
     ("model_slope", "model slope against the transistors' slope, difference", "model"),

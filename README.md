@@ -56,60 +56,78 @@ block's own configuration.
 
 ## Results
 
-The figures are from the spec stage of `.ci/run` in a fresh clone of commit db3166a, run on 8 cores while other simulations shared the machine and stopped after its spec stage, with three exceptions. The phase rows at ss_cold and ff_hot are from `signoff sim` runs of the phase bench before the sign block was added (its run at ff_hot in that CI run did not finish within the bench's 30 minutes, and the bench is now allowed an hour); at tt they are from a `signoff sim` run with the sign block in place. The trim DAC's rows are from `signoff sim signoff/whilog.toml trim` at commit 938eb69, whose DAC cells are four-device stacks (the run at db3166a had an earlier DAC whose bench refused its ss_cold sweep). The channel offset rows are from db3166a, whose DAC is off at code zero in both versions; its trimmed level lasted 32 IF cycles with the earlier DAC, and all 20 samples settled there, while a code of +3 needed longer with the four-device cells and a large reversing mirror; that mirror is now 1/16 of its gate area and the trimmed level lasts 48 cycles. What stays open is the headroom row of the rectifiers' small devices, out of reach after four recorded attempts, and one planted fault that the function rows do not catch (a listed miss, caught by the channel's slope row). The channel is simulated as extracted from its layout; the bias cell, the subtractor, the XOR, the sign block and the trim DAC are schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low).
+The figures are from `.ci/run` in a fresh clone of commit ae6b01f on this machine's 8 cores with nothing
+else running (46 minutes wall, 324 CPU-minutes), where every block was simulated as extracted from its layout with fingers and
+resistor segments merged. The wiring between the blocks is still an estimated load on IA and IB. Every row
+is met except the headroom row of the rectifiers' small devices, out of reach after four recorded attempts,
+and one planted fault that the function rows do not catch (a listed miss, caught by the channel's slope row).
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and
+cap low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_typical, read error after two-point calibration | at most 1 dB | 0.134 dB | | | met |
-| function, the same at every corner | at most 1 dB | 0.134 dB | 0.142 dB | 0.158 dB | met |
+| function, the same at every corner | at most 1 dB | 0.134 dB | 0.144 dB | 0.156 dB | met |
 | ratio_range, 100 uV to 100 mV against 3 mV | at least 60 dB | 60 dB | 60 dB | 60 dB | met |
-| slope | 160 to 190 mV/decade | 171.2 | 168.8 | 174.9 | met |
+| slope | 160 to 190 mV/decade | 171.3 | 168.9 | 175.0 | met |
 | input_noise at 455 kHz | at most 15 nV/rtHz | 11.8 | 10.9 | 12.9 | met |
-| phase_linearity, 20 to 160 degrees at 10 mV | at most 3 degrees | 0.0705 | 0.0855 | 0.0564 | met |
-| channel_offset, 20 mismatch samples at 1 mV, untrimmed | within +/-1 dB, 3-sigma | -0.532 to +0.504 dB | | | met |
+| phase_linearity, 20 to 160 degrees at 10 mV | at most 3 degrees | 0.0728 | 0.0873 | 0.0539 | met |
+| channel_offset, 20 mismatch samples at 1 mV, untrimmed | within +/-1 dB, 3-sigma | -0.558 to +0.538 dB | | | met |
 | supply_current | at most 3.6 mA | 1.48 mA | | | met |
-| startup, 20 us after the ramp | at least 0.5 mA | 1.03 mA | 0.854 mA | 1.29 mA | met |
-| model_slope, the model's slope against the transistors' | at most 3 % | 0.653 % | 0.208 % | 1.07 % | met (model) |
+| startup, 20 us after the ramp | at least 0.5 mA | 1.06 mA | 0.878 mA | 1.32 mA | met |
+| model_slope, the model's slope against the transistors' | at most 3 % | 0.650 % | 0.203 % | 1.07 % | met (model) |
 | model_range, with the noise floor (stretch) | at least 70 dB | 79 dB | | | met (model) |
 
 The modes' rows:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trimmed_offset, the same 20 samples after the bench's trim search | within +/-0.1 dB, 3-sigma | -0.046 to +0.044 dB | | | met |
-| trim_lsb, the trim step against one 128th of the NBR unit | within +/-5 % | +0.03 % | -2.77 % | +2.51 % | met |
-| trim_step_min, trim_step_max, over both signs and X at 0.65 V, VMID and 1.35 V | 0.5 to 1.5 LSB | 0.999 to 1.005 | 0.999 to 1.004 | 0.999 to 1.011 | met |
-| trim_window, full-scale change over X's window | at most 0.5 LSB | 0.0085 | 0.0094 | 0.0077 | met |
+| trimmed_offset, the same 20 samples after the bench's trim search | within +/-0.1 dB, 3-sigma | -0.046 to +0.052 dB | | | met |
+| trim_lsb, the trim step against one 128th of the NBR unit | within +/-5 % | +0.02 % | -2.78 % | +2.50 % | met |
+| trim_step_min, trim_step_max, over both signs and X at 0.65 V, VMID and 1.35 V | 0.5 to 1.5 LSB | 0.999 to 1.006 | 0.989 to 1.011 | 0.999 to 1.010 | met |
+| trim_window, full-scale change over X's window | at most 0.5 LSB | 0.020 | 0.025 | 0.017 | met |
 | sign_errors, wrong sampled bits over 30 levels | 0 | 0 | 0 | 0 | met |
-| sign_zero_deg, sign_half_deg, where the bit changes about 0 and 180 degrees | within +/-3 degrees | 0.228, -0.604 | 0.576, -0.922 | 0.214, -0.285 | met |
-| psign_settle, after a sign change | at most 50 us | 28.1 | 38.2 | 20.9 | met |
-| sign_band, uncertain band at A = 100 uV, an estimate from .noise | at most 10 degrees | 7.87 | 4.77 | 8.7 | met |
-| phase_scale | 4.75 to 5.25 mV/degree | 4.995 | 4.962 | 5.048 | met |
-| supply_ramp, largest supply current over a 1 ms supply ramp | at most 3.6 mA | 1.48 | 1.23 | 1.85 | met |
+| sign_zero_deg, sign_half_deg, where the bit changes about 0 and 180 degrees | within +/-3 degrees | 0.229, -0.936 | 0.244, -1.92 | 0.215, -0.618 | met |
+| psign_settle, after a sign change | at most 50 us | 28.8 | 39.3 | 21.4 | met |
+| sign_band, uncertain band at A = 100 uV, an estimate from .noise | at most 10 degrees | 8.16 | 5.00 | 8.87 | met |
+| phase_scale | 4.75 to 5.25 mV/degree | 4.995 | 4.963 | 5.047 | met |
+| supply_ramp, largest supply current over a 1 ms supply ramp | at most 3.6 mA | 1.52 | 1.23 | 1.87 | met |
 
 The project's other rows:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| magnitude_ripple, one ADC sample of VMAG - VMID | at most 0.2 dB | 0.116 | 0.076 | 0.188 | met |
-| phase_ripple, one ADC sample of VPHS - VPHSN | at most 1 degree | 0.427 | 0.254 | 0.743 | met |
-| phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | 1.21 | 2.94 | 1.08 | met |
-| vmag_settle, vphs_settle, after a 20 dB and a 90 degree step | at most 50 us | 32.3, 27.9 | 36.8, 32.4 | 30, 24.4 | met |
+| magnitude_ripple, one ADC sample of VMAG - VMID | at most 0.2 dB | 0.115 | 0.078 | 0.184 | met |
+| phase_ripple, one ADC sample of VPHS - VPHSN | at most 1 degree | 0.422 | 0.254 | 0.742 | met |
+| phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | 1.21 | 2.94 | 1.24 | met |
+| vmag_settle, vphs_settle, after a 20 dB and a 90 degree step | at most 50 us | 32.3, 27.9 | 36.8, 32.4 | 28.9, 24.3 | met |
 | model_own_slope, the model's slope | 160 to 190 mV/decade | 170.1 | 168.5 | 173.1 | met (model) |
-| stage gain, stages 3 to 8 / 1 / 2 | 9.75 to 10.25 dB | 9.94 / 9.99 / 9.92 | 9.93 / 10.1 / 9.92 | 9.91 / 9.88 / 9.87 | met |
-| stage clip, stages 3 to 8 / 1 / 2 | 250 to 350 mV | 299.0 / 299.2 / 298.3 | 267.0 / 269.2 / 267.7 | 342.5 / 340.2 / 339.9 | met |
-| headroom_vds, least V_DS of a rectifier small device while it conducts | at least 0.15 V | 0.0803 V | 0.058 V | 0.107 V | out of reach |
+| stage gain, stages 3 to 8 / 1 / 2 | 9.75 to 10.25 dB | 9.94 / 9.99 / 9.92 | 9.93 / 10.05 / 9.92 | 9.91 / 9.88 / 9.87 | met |
+| stage clip, stages 3 to 8 / 1 / 2 | 250 to 350 mV | 298.9 / 299.1 / 298.2 | 266.9 / 269.1 / 267.7 | 342.4 / 340.1 / 339.9 | met |
+| headroom_vds, least V_DS of a rectifier small device while it conducts | at least 0.15 V | 0.0799 V | 0.058 V | 0.107 V | out of reach |
 | headroom_stack, least V_DS of every other stacked device | at least 0.15 V | 0.169 V | 0.167 V | 0.172 V | met |
-| headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.742 to 1.3 V | | met |
-| offset_nominal, no mismatch | within +/-0.05 dB | 0.00458 dB | | | met |
+| headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.743 to 1.297 V | | met |
+| offset_nominal, no mismatch | within +/-0.05 dB | 0.00003 dB | | | met |
 | range_noise, range with the taps' noise shift | at least 60 dB | 60 | 60 | 60 | met |
 | bias loops: constant-gm and V_EB/R loop gain | below 1 | 0.415, 0.0867 | 0.421, 0.0681 | 0.407, 0.119 | met |
-| bias loops: NBS and NBR replica phase margin | at least 60 degrees | 82.3, 81.2 | 82.4, 80.7 | 82.2, 86.3 | met |
-| bias_nbr_ir, NBR unit x 15 kOhm | 59.4 to 61.8 mV | 60.5 | 60.2 | 61 | met |
-| vmid_centre (VMID less VDD - 0.69 V), vmid_load | +/-40 mV, at most 20 mV | -1.23, 14.9 | 7.23, 17 | -6.22, 12.7 | met |
-| bias_off, supply current with IBIAS removed | at most 100 uA | 0.5 uA | 1.39 uA | 1.97 uA | met |
-| channel_slope (channel alone, signoff/channel.toml) | 160 to 190 mV/decade | 174.5 | 172.8 | 177.6 | met |
+| bias loops: NBS and NBR replica phase margin | at least 60 degrees | 81.3, 81.1 | 81.4, 80.5 | 81.3, 85.7 | met |
+| bias_nbr_ir, NBR unit x 15 kOhm | 59.4 to 61.8 mV | 60.5 | 60.2 | 61.0 | met |
+| vmid_centre (VMID less VDD - 0.69 V), vmid_load | +/-40 mV, at most 20 mV | -1.13, 14.9 | 7.40, 17.0 | -6.12, 12.7 | met |
+| bias_off, supply current with IBIAS removed | at most 100 uA | 0.50 uA | 1.39 uA | 1.95 uA | met |
 
+Each drawn block's own row, on its extracted netlist alone (`signoff/NAME.toml`):
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| channel_slope, the channel's summed current times R_out | 160 to 190 mV/decade | 174.5 | 172.8 | 177.6 | met |
+| subtractor_transfer, d(VMAG - VMID)/dI_A against R_out at three voltages of X | at most 3 % | 1.22 | 1.06 | 1.80 | met |
+| bias_nbr_ir (block), an NBR unit times a res_high_po against 78.37 mV | within +/-2 % | -0.61 | -1.01 | +0.24 | met |
+| xor_scale, VPHS - VPHSN from 30 to 150 degrees | 4.75 to 5.25 mV/degree | 5.125 | 5.064 | 5.185 | met |
+| trim_dac_lsb, the worse of sinking and sourcing against 4 uA/128 | within +/-5 % | -0.56 | -4.52 | +3.43 | met |
+| sign_delay_match, comparator A's delay less B's | within +/-6100 ps | 15.7 | 17.8 | 10.6 | met |
+
+The crossed configuration (`signoff/crossed.toml`, four crossings of process, supply, temperature and
+passives, all blocks extracted) met its ten rows in the same run.
 
 The model (`model/whilog.va`, see the datasheet) takes every parameter from ngspice runs of the blocks at
 the corner and is compared with the transistors' magnitude levels at the same corner by the `model` bench.
@@ -120,9 +138,12 @@ against the transistors in 1 dB steps in [doc/sweeps.md](doc/sweeps.md).
 
 The channel offset's breakdown by device group is in `doc/design_notes.md`; after the rectifier tails were
 resized, the stage tails are the largest group. The channel passes DRC in both decks and LVS, and its planted
-layout fault (a missing via2) is caught by LVS. The sign block's planted fault (channel B's comparator
-inputs crossed) read 36 wrong bits in its own run of the sign bench at tt, and the trim DAC's (half of
-bit 4's cells on bit 3's line) read a step of -15 LSB (`signoff sim` of each bench on a patched copy).
+layout fault (a missing via2) is caught by LVS, and so is the subtractor's (one drain stripe of the mirror's
+output mains drawn onto the input side). The sign block's planted fault (channel B's comparator inputs
+crossed) is caught by that block's delay-match row (B's square half a period late, about -1.1 us at tt on
+the patched schematic; it read 36 wrong bits in an earlier run of the whole IP's sign bench at tt), and the
+trim DAC's (half of bit 4's cells on bit 3's line) read a step of -15 LSB in the trim bench on the patched
+schematic.
 `headroom_vds` is unmet after four recorded attempts (`doc/attempts/`): the small devices of the
 rectifiers keep about 0.06 V while they conduct at 1.7 V, which the function rows tolerate at every
 corner.

@@ -96,8 +96,8 @@ A system trims once, with both inputs fed the same signal (1 mV each in the offs
    its trimmed level 79 to 105 us after the code is set.
 
 The offset bench runs exactly this search inside one transient for each of 20 mismatch samples, then
-reads a trimmed level: the channel offset falls from -0.53 to +0.50 dB (3 sigma) to -0.046 to +0.044 dB
-(spec stage of a clean-clone CI run at db3166a). A code found at 27 C moves with temperature by the
+reads a trimmed level: the channel offset falls from -0.56 to +0.54 dB (3 sigma) to -0.046 to +0.052 dB
+(clean-clone CI run at ae6b01f, every block extracted). A code found at 27 C moves with temperature by the
 offset's own drift, which the sweep record gives for the samples read there (`make trim-drift`).
 The step is 0.052 dB at typical and about 0.054 and 0.056 dB at ss_cold and ff_hot, from the DAC's
 step current and the subtractor's R_out and slope at each corner.
@@ -131,28 +131,36 @@ record).
 
 <!-- characteristics: written by tools/datasheet.py from a sign-off run -->
 
-From the clean-clone CI run at 99148f5. Typical is tt; minimum and maximum are over tt, ss_cold and ff_hot.
+From the clean-clone .ci/run at ae6b01f. Typical is tt; minimum and maximum are over tt, ss_cold and ff_hot.
 
 | characteristic | min | typ | max | unit | from |
 |---|---|---|---|---|---|
 | ratio range within +/-1 dB | 60 | 60 | 60 | dB | extracted |
-| slope | 169.5 | 172.0 | 175.8 | mV/decade | extracted |
-| ratio read error after a two-point calibration, -14 to +14 dB | 0.076 | 0.078 | 0.1 | dB | extracted |
+| slope | 168.9 | 171.3 | 175.0 | mV/decade | extracted |
+| ratio read error after a two-point calibration, -14 to +14 dB | 0.13 | 0.13 | 0.16 | dB | extracted |
 | ratio range with the tap noise added | 60 | 60 | 60 | dB | extracted |
-| VMAG ripple, one ADC sample | 0.05 | 0.083 | 0.14 | dB | extracted |
-| VMAG settling to 0.1 dB after a 20 dB step | 26.8 | 30.1 | 35.7 | us | extracted |
-| input noise density at 455 kHz | 10.8 | 11.7 | 12.8 | nV/rtHz | extracted |
-| phase linearity error, 20 to 160 degrees | 0.06 | 0.07 | 0.084 | degree | extracted |
-| phase reading shift at 80 degrees, A at 100 uV and 100 mV with B at 3 mV | 1.11 | 1.19 | 2.91 | degree | extracted |
+| VMAG ripple, one ADC sample | 0.078 | 0.12 | 0.18 | dB | extracted |
+| VMAG settling to 0.1 dB after a 20 dB step | 28.9 | 32.3 | 36.8 | us | extracted |
+| input noise density at 455 kHz | 10.9 | 11.8 | 12.9 | nV/rtHz | extracted |
+| phase linearity error, 20 to 160 degrees | 0.054 | 0.073 | 0.087 | degree | extracted |
+| phase reading shift at 80 degrees, A at 100 uV and 100 mV with B at 3 mV | 1.21 | 1.21 | 2.94 | degree | extracted |
 | VPHS - VPHSN ripple, one ADC sample | 0.25 | 0.42 | 0.74 | degree | extracted |
-| VPHS settling to 1 degree after a 90 degree step | 24.3 | 27.8 | 32.3 | us | extracted |
-| channel offset with no mismatch, both at 1 mV |  | 0.013 |  | dB | extracted |
-| supply current |  | 1.5 |  | mA | extracted |
-| supply current 20 us after power-up | 0.91 | 1.09 | 1.36 | mA | extracted |
-| model slope | 169.3 | 170.9 | 173.6 | mV/decade | model |
-| model slope against the transistors' slope, difference | 0.073 | 0.63 | 1.26 | % | model |
+| VPHS settling to 1 degree after a 90 degree step | 24.3 | 27.9 | 32.4 | us | extracted |
+| channel offset with no mismatch, both at 1 mV |  | 3.3e-05 |  | dB | extracted |
+| supply current |  | 1.48 |  | mA | extracted |
+| supply current 20 us after power-up | 0.88 | 1.06 | 1.32 | mA | extracted |
+| phase scale, 20 to 160 degrees | 4.96 | 5 | 5.05 | mV/degree | extracted |
+| phase where PSIGN changes about 0 degrees, equal 10 mV inputs | 0.21 | 0.23 | 0.24 | degree | extracted |
+| phase less 180 degrees where PSIGN changes about 180 degrees | -1.92 | -0.94 | -0.62 | degree | extracted |
+| uncertain band of PSIGN at A = 100 uV, half-width, an estimate from .noise | 5 | 8.16 | 8.87 | degree | extracted |
+| PSIGN settling after a sign change | 21.4 | 28.8 | 39.3 | us | extracted |
+| trim step against its design ratio (one 128th of the NBR unit) | -2.78 | 0.024 | 2.5 | % | extracted |
+| largest supply current over a slow supply ramp | 1.23 | 1.52 | 1.87 | mA | extracted |
+| model slope | 168.5 | 170.1 | 173.1 | mV/decade | model |
+| model slope against the transistors' slope, difference | 0.2 | 0.65 | 1.07 | % | model |
 | model ratio range with the noise floor |  | 79 |  | dB | model |
-| channel offset, mean and 3 sigma about it, 20 mismatch samples at tt | -0.52 | -0.01 | +0.49 | dB | extracted |
+| channel offset, mean and 3 sigma about it, 20 mismatch samples at tt | -0.56 | -0.01 | +0.54 | dB | extracted |
+| channel offset after the trim search, the same samples | -0.046 | +0.003 | +0.052 | dB | extracted |
 
 <!-- end of characteristics -->
 
@@ -215,13 +223,10 @@ steps; its results are in [the sweep record](sweeps.md).
 ## Open rows
 
 The least V_DS of the rectifier's small devices while they conduct is 0.058 V at ss_cold against the
-project's own 0.15 V (spec stage of a clean-clone CI run at db3166a). Four attempts to raise it are
+project's own 0.15 V (clean-clone CI run at ae6b01f). Four attempts to raise it are
 recorded (doc/attempts/): at 1.7 V the node X's floor leaves about 0.24 V above the risen rectifier
 sources for the small device and the sum cascode together. Every row of the specification is met at that
 corner, but the margin is small. Every other stacked device keeps at least 0.167 V at the three corners.
-
-The characteristics table above is from the run at 99148f5, before the two modes and the bias and
-subtractor changes; the README's table of results gives the figures of the present circuit.
 
 One planted circuit fault, a rectifier pair drawn with its big and small devices swapped, is not caught
 by the function rows, because the two-point calibration absorbs the lost slope; the channel's slope row catches it (10.1 mV/decade in the fault's run of the
