@@ -34,7 +34,7 @@ phase reading hardly moves with the ratio.
 The bias cell runs its constant-gm reference at the stage pairs' density, so each stage's gain is a resistor
 ratio, and feeds the rectifier tails from core and V_EB/R currents in equal parts, so that their current
 times a res_high_po is flat over process and temperature. The slope is that product times R_out. VMID sits
-at VDD/2 + 0.15 V, the centre of the subtractor node's window.
+at VDD - 0.69 V, the centre of the subtractor node's window, which follows VDD one for one.
 
 Every leaf block is drawn by its own short gdstk script in `layout/`, which share the device-drawing
 functions of `layout/devices.py`, and each passes DRC in KLayout's and Magic's decks, LVS against its
