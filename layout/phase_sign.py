@@ -7,8 +7,7 @@ from devices import (MET1, MET2, MET3, MET4, POLY, URPM, VIA1, VIA2, VIA3, HEAD,
                      SD, STRIP, begin, box, hwire, label, mim, nm, resistor, segments, via, vwire, with_dummies,
                      write)
 
-TRACK, BUS = 800, 400          # met2 bus pitch and width in a band
-GAP = 1200                     # band to ring
+GAP = devices.Band.gap         # band to ring
 SEG_GAP = 1200                 # between diffusions of one ring
 ROW_GAP = 3000                 # between rings of one level
 AXIS = 0                       # the two comparators mirror about x = AXIS
@@ -21,19 +20,8 @@ begin("phase_sign")
 
 # --- bands of met2 buses ---
 
-class Band:
-    """met2 buses, one a net, that gate pads, stripes, rings and plates reach by verticals."""
-
-    def __init__(self, nets):
-        self.nets = list(dict.fromkeys(nets))
-        self.hits = []
-
-    def place(self, y):
-        self.y = {net: y + GAP + BUS // 2 + i * TRACK for i, net in enumerate(self.nets)}
-        return y + GAP + len(self.nets) * TRACK
-
-    def add(self, net, x, y, layer=MET1):
-        self.hits.append((net, x, y, layer))
+class Band(devices.Band):
+    """devices.Band, drawn with no bus for a lone stripe and with several trunks a net."""
 
     def used(self):
         return {net for net, _, _, _ in self.hits}
@@ -68,7 +56,7 @@ class Band:
         for net, x in (reach or {}).items():
             widen(net, x)
         for net, (low, high) in spans.items():
-            hwire(MET2, low - 400, high + 400, self.y[net], BUS)
+            hwire(MET2, low - 400, high + 400, self.y[net], self.width)
 
 
 def trunk(x, ys, net):

@@ -41,7 +41,7 @@ functions of `layout/devices.py`, and each passes DRC in KLayout's and Magic's d
 netlist and its own row on its extracted netlist in `signoff/NAME.toml`. The whole-IP benches simulate
 all six as extracted, with their fingers and resistor segments merged (`make extracted`); the wiring
 between the blocks is still the estimated load on IA and IB. Areas are signoff's figures from each
-block's own configuration.
+block's own configuration in the clean-clone CI run at ae6b01f.
 
 | block | area, um^2 | matching as drawn | layout |
 |---|---|---|---|
@@ -115,7 +115,7 @@ The project's other rows:
 | vmid_centre (VMID less VDD - 0.69 V), vmid_load | +/-40 mV, at most 20 mV | -1.13, 14.9 | 7.40, 17.0 | -6.12, 12.7 | met |
 | bias_off, supply current with IBIAS removed | at most 100 uA | 0.50 uA | 1.39 uA | 1.95 uA | met |
 
-Each drawn block's own row, on its extracted netlist alone (`signoff/NAME.toml`):
+Each drawn block's own row, on its extracted netlist alone (`signoff/NAME.toml`, the same CI run):
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|

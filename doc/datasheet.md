@@ -191,7 +191,8 @@ The outputs after a 20 dB step of A and a 90 degree step of the phase, with thei
 ## Area
 
 Each block is drawn on its own; the top level that places them and wires them together is not drawn
-yet. The areas are signoff's figures from each block's own configuration (`signoff/NAME.toml`).
+yet. The areas are signoff's figures from each block's own configuration (`signoff/NAME.toml`) in the
+clean-clone CI run at ae6b01f.
 
 | block | area, um^2 |
 |---|---|

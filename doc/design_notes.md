@@ -478,3 +478,18 @@ next 30.9 (dd46660): its faults took 471 s, the last of them the swapped rectifi
 magnitude bench (about 5 minutes, started last, with the other cores idle). Fix: that fault is judged by
 the channel's own slope row (signoff/channel.toml on the schematic, 26 s, 10.1 mV/decade), and the model's
 fault, now the longest, is listed first.
+
+**The sign fault's corners ran one after another.** Judged as `fails = "spec:sign_errors"`, the sign block's
+planted fault ran the whole IP's sign bench at its three corners on one core each in turn, and the fault stage
+took 2887 s (CI run at 5a28be4). Fix: the fault is judged by the sign block's own delay-match row on its
+schematic (80 s, `signoff/phase_sign.toml`); the fault stage took 429 s at ae6b01f.
+
+**The bench list's order did not set the start order.** Listing the longest benches first changed nothing:
+the runs at 5a28be4 and 51f63f3 started the benches in the order of the rows that first use them, and the
+sign runs started after 38 minutes. Fix: the sign rows stand first among the own rows; at ae6b01f the sign
+runs started after 27 minutes and CI took 46 minutes.
+
+**A false operating point of the extracted subtractor.** In the model bench, with ideal sinks on IA and IB,
+the extracted subtractor's operating point put IA at -3.6e7 V with the mirror off, and the bench read a
+negative mirror ratio. Fix: `.nodeset v(ia)={vdd-0.7}` in `benches/model_blocks.sp`; the model's rows read
+as before (model_own_slope 170.1 mV/decade at tt).

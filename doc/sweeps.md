@@ -55,7 +55,7 @@ ratio_range row do not hide a larger ripple between them.
 27 C, and then, in the same ngspice run and with the same code, read again at -20 C and at 85 C with the
 untrimmed bench's three levels. The rows allow +/-0.15 dB at each end. The figures below are from
 `make trim-drift` in the work tree at commit 80ff266 with the offset bench's trim pins given 20 pF (the
-state of the next commit), extracted channel, all five samples read (about 9 CPU-minutes a sample).
+state of the next commit), extracted channel with the other blocks as schematics, all five samples read (about 9 CPU-minutes a sample).
 
 | sample | untrimmed at 27 C, dB | code | trimmed at 27 C, dB | at -20 C, dB | at 85 C, dB |
 |---|---|---|---|---|---|
