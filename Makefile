@@ -57,18 +57,19 @@ bench: extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; the pending list is printed first. The runs go at once, so that the drawn
-# blocks' and the crossings' runs fill the cores beside the long phase runs of the whole IP; each run's
-# report is printed when all have ended, and any run that fails fails the check.
-SIDE_JOBS ?= 2
+# every configuration, whole; the pending list is printed first. The configurations run one after
+# another, each on every core, so that no more simulations run at once than there are cores: on 2 cores,
+# runs started side by side each got a fraction of a core and could pass their time limit. The whole IP
+# goes first, its longest benches first. Each run's report is printed at the end, and any run that fails
+# fails the check.
 check: test layout extracted model
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@mkdir -p build/check; status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); jobs=$(SIDE_JOBS); [ "$$name" = whilog ] && jobs=$(JOBS); \
-	  signoff run -j $$jobs $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	@mkdir -p build/check; status=0; \
+	for config in signoff/whilog.toml $(filter-out signoff/whilog.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j $(JOBS) $$config > build/check/$$name.log 2>&1 || status=1; \
+	  echo "$$name: $$(tail -n 1 build/check/$$name.log)"; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
 	exit $$status
 

@@ -3,13 +3,9 @@
 .include adc_load.spice
 .include stimulus.spice
 
-.param fif=455k
 .param cycles=32
-.param level={cycles/fif}
 .param stepdb=6
 .param levels=11
-.csparam tstop={(levels + 1)*level - 0.1u}
-.param ref=3m
 
 * supply and bias current; ibench is set apart from 10 uA by the row on the slope against IBIAS
 .param ibench=10u
@@ -17,15 +13,9 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias {ibench}
 
 * A from 100 uV to 100 mV peak differential in 6 dB steps; each level lasts 32 IF cycles
-* (the model bench runs it with shorter levels, and make sweep with 1 dB steps)
-* a lead-in level (step -1) lets the circuit start before the first measured level
-BSTEP step 0 V = floor(time/level) - 1
-.func amplitude_a(k) {1e-4*pow(10, stepdb*min(max(k, 0), levels - 1)/20)}
-BAMPA ampa 0 V = amplitude_a(v(step))
-BAMPB ampb 0 V = ref
+* (make sweep runs it with 1 dB steps)
+.include magnitude_steps.spice
 
-* inputs through 1 kOhm a side, each change eased in
-BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - (v(step)+1)*level)
 XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
 XDUT inap inan inbp inbn vmag vphs vphsn vmid psign 0 0 0 0 0 0 ibias vdd 0 whilog

@@ -4,24 +4,36 @@
 .include stimulus.spice
 
 .param fif=455k
-.param level={32/fif}
 .param ref=3m
+
+* level lengths in IF cycles: lead-in, side level, untrimmed and trimmed
+.param lead_cycles=8
+.param side_cycles=16
+.param equal_cycles=34
+.param trimmed_cycles=32
+.param side_start={lead_cycles/fif}
+.param equal_start={(lead_cycles + side_cycles)/fif}
+.param trimmed_start={(lead_cycles + side_cycles + equal_cycles)/fif}
+.csparam side_start={side_start}
+.csparam equal_start={equal_start}
+.csparam trimmed_start={trimmed_start}
+.csparam tstop={(lead_cycles + side_cycles + equal_cycles + trimmed_cycles)/fif}
 
 * supply and bias current
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
-* both at 1 mV, then A 6 dB either side for the local slope, 32 IF cycles each, then 1 mV again with
-* the trim code set for 48 cycles, read in its last 12: a sourcing code of one LSB slews the DAC's
-* reversing mirror from VDD in about 10 us
-* a lead-in level (step -1) lets the circuit start before the first measured level
-BSTEP step 0 V = min(floor(time/level) - 1, 3)
-.func amplitude_a(k) {k < 1 ? 1m : k < 2 ? 1.99526m : k < 3 ? 0.501187m : 1m}
+* A 6 dB above B for the local slope, then both at 1 mV, then 1 mV again with the trim code set. The side
+* level comes first, so that only the untrimmed level follows a 6 dB step and the trimmed one follows the
+* code's small step alone. A lead-in (step -1) at the side level lets the circuit start.
+BSTEP step 0 V = time < side_start ? -1 : time < equal_start ? 0 : time < trimmed_start ? 1 : 2
+.func level_start(k) {k < -0.5 ? 0 : k < 0.5 ? side_start : k < 1.5 ? equal_start : trimmed_start}
+.func amplitude_a(k) {k < 0.5 ? 1.99526m : 1m}
 BAMPA ampa 0 V = amplitude_a(v(step))
 BAMPB ampb 0 V = 1m
 
 * inputs through 1 kOhm a side, each change eased in
-BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - (v(step)+1)*level)
+BDRIVEA drivea 0 V = amplitude_a(v(step)-1) + (v(ampa) - amplitude_a(v(step)-1))*ease(time - level_start(v(step)))
 XSTIM drivea ampb 0 inap inan inbp inbn stimulus
 
 * trim code, sign and magnitude, at zero until the search sets it
@@ -69,25 +81,23 @@ BREAD reading 0 V = v(vmag) - v(vmid)
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(vmag) v(vmid) v(reading)
 
-* the untrimmed levels and the lead-in, 32 cycles each, then a stop at 281.3 us
-let level = 32/455e3
-let stop_at = 4*level
-stop when time > $&stop_at
-tran 20n 386.8u 0 40n
+* the lead-in and the untrimmed levels, then a stop
+* 80 ns steps at most: the offsets read within 0.001 dB of a 40 ns run, in four fifths of the time
+stop when time > $&trimmed_start
+tran 20n $&tstop 0 80n
 
-* each level read over its last quarter
-let from0 = 2*level - level/4
-let to0 = 2*level
-let from1 = 3*level - level/4
-let to1 = 3*level
-let from2 = 4*level - level/4
-let to2 = 4*level - 20n
-meas tran level0 avg v(reading) from=$&from0 to=$&to0
-meas tran level1 avg v(reading) from=$&from1 to=$&to1
-meas tran level2 avg v(reading) from=$&from2 to=$&to2
+* each level read over its last quarter, as the measurement does
+let side_length = floor((equal_start - side_start)*455e3 + 0.5)
+let equal_length = floor((trimmed_start - equal_start)*455e3 + 0.5)
+let from0 = equal_start - floor(side_length/4)/455e3
+let to0 = equal_start
+let from1 = trimmed_start - floor(equal_length/4)/455e3
+let to1 = trimmed_start - 20n
+meas tran side avg v(reading) from=$&from0 to=$&to0
+meas tran equal avg v(reading) from=$&from1 to=$&to1
 
 * trim search: the code nearest to the reading, at the DAC's step of 0.052 dB, sign and magnitude
-let untrimmed_db = level0/((level1 - level2)/12)
+let untrimmed_db = equal/((side - equal)/6)
 let magnitude = floor(abs(untrimmed_db)/0.052 + 0.5)
 if magnitude > 31
   let magnitude = 31

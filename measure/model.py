@@ -9,16 +9,19 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
-from measure.levels import level_spans, local_slopes, read_levels, settled
+from measure.levels import local_slopes, read_levels, settled
 from measure.loops import SPICEINIT, deck, subckt
 from measure.loops import printed as loop_printed
 from measure.magnitude import longest_run, tap_noise_rms
-from measure.waves import MeasureError, line_fit, load, report, window_mean
+from measure.slope import levels as slope_levels
+from measure.slope import window_slope
+from measure.waves import MeasureError, line_fit, load, report
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHAIN = os.path.join(ROOT, "benches", "model_chain.sp")
 BLOCKS = os.path.join(ROOT, "benches", "model_blocks.sp")
 MAGNITUDE = os.path.join(ROOT, "benches", "magnitude.sp")
+SLOPE = os.path.join(ROOT, "benches", "slope.sp")
 SOURCE = os.path.join(ROOT, "model", "whilog.va")
 OSDI = os.path.join(ROOT, "build", "model", "whilog.osdi")
 SCHEMATIC = os.path.join(ROOT, "netlist")
@@ -26,11 +29,6 @@ SCHEMATIC = os.path.join(ROOT, "netlist")
 REFERENCE = 3e-3
 SWEEP_DB = (-120, 0)
 SLOPE_WINDOW = (1e-4, 0.1)
-# The transistors' levels last 18 cycles, not the magnitude bench's 32, to keep the bench near two
-# minutes a corner. Their third quarter is then still settling, so the check compares the two halves
-# of the last quarter (2 cycles each) instead. What is left, about 0.01 dB at typical, is the same at
-# every level and does not move the slope.
-LEVEL_CYCLES = 18
 SETTLED_DB = 0.05
 # the ADC load of benches/adc_load.spice, 10 MOhm from VMAG to VMID
 ADC_OHMS = 10e6
@@ -256,56 +254,32 @@ def model_figures(amplitude, relative):
 
 
 def transistor_levels(folder, header, netlist, fine=False):
-    """Amplitudes and VMAG - VMID of the transistors' magnitude levels: the magnitude bench with
-    shorter levels, or in the fine sweep with 1 dB steps at its own 32 cycles a level."""
+    """Amplitudes and VMAG - VMID of the transistors' levels: the slope bench's 12 dB levels, or in the
+    fine sweep the magnitude bench with 1 dB steps at its own 32 cycles a level."""
     with open(os.path.join(SCHEMATIC, "whilog.spice")) as handle:
         top = top_cell(handle.read())
     top_path = os.path.join(folder, "whilog_top.spice")
     with open(top_path, "w") as handle:
         handle.write(top)
-    with open(MAGNITUDE) as handle:
+    template = MAGNITUDE if fine else SLOPE
+    with open(template) as handle:
         text = bench_deck(handle.read(), header, netlist, top=top_path)
     if "\n.control" not in text:
-        raise MeasureError(f"{MAGNITUDE} has no control section")
-    overrides = ".param stepdb=1 levels=61" if fine else f".param cycles={LEVEL_CYCLES}"
-    text = text.replace("\n.control", f"\n{overrides} ibench={bench_current()}\n.control", 1)
-    with open(os.path.join(folder, "magnitude.sp"), "w") as handle:
+        raise MeasureError(f"{template} has no control section")
+    overrides = ".param stepdb=1 levels=61 " if fine else ".param "
+    text = text.replace("\n.control", f"\n{overrides}ibench={bench_current()}\n.control", 1)
+    name = os.path.basename(template)
+    with open(os.path.join(folder, name), "w") as handle:
         handle.write(text)
-    run_ngspice(folder, "magnitude.sp", "magnitude.log")
+    run_ngspice(folder, name, name.replace(".sp", ".log"))
+    if not fine:
+        return slope_levels(folder)
     columns = load(os.path.join(folder, "magnitude.txt"), ["time", "step", "ampa", "ampb", "vmag", "vmid"])
     levels = read_levels(columns, "vmag", "vmid")
     ratios = [level["ratio_db"] for level in levels]
     means = [level["mean"] for level in levels]
-    if fine:
-        settled(levels, local_slopes(ratios, means), SETTLED_DB, "dB")
-    else:
-        settled_halves(columns, local_slopes(ratios, means), SETTLED_DB)
+    settled(levels, local_slopes(ratios, means), SETTLED_DB, "dB")
     return np.array([level["a"] for level in levels]), np.array(means)
-
-
-def settled_halves(columns, slopes, tolerance):
-    """Refuse any level whose last quarter's two halves differ by more than the tolerance, in dB."""
-    time = columns["time"]
-    difference = columns["vmag"] - columns["vmid"]
-    spans = level_spans(columns)
-    if len(spans) != len(slopes):
-        raise MeasureError("levels and slopes do not pair up")
-    for (start, end, quarter), slope in zip(spans, slopes):
-        middle = end - quarter / 2
-        drift = abs(window_mean(time, difference, middle, end) - window_mean(time, difference, end - quarter, middle))
-        if drift > tolerance * abs(slope):
-            raise MeasureError(f"level at {start * 1e6:.1f} us has not settled: the halves of its last quarter "
-                               f"differ by {drift / abs(slope):.3f} dB")
-
-
-def transistor_slope(amplitude, means):
-    """Least-squares slope in mV per decade over the levels between 100 uV and 100 mV."""
-    amplitude = np.asarray(amplitude, dtype=float)
-    inside = (amplitude >= SLOPE_WINDOW[0] * 0.999) & (amplitude <= SLOPE_WINDOW[1] * 1.001)
-    if np.count_nonzero(inside) < 5:
-        raise MeasureError("fewer than five transistor levels between 100 uV and 100 mV")
-    slope, _ = line_fit(20 * np.log10(amplitude[inside] / REFERENCE), np.asarray(means)[inside])
-    return slope * 20e3
 
 
 def compare_levels(folder, amplitude, relative, levels_a, levels_mean):
@@ -337,9 +311,13 @@ def run(folder, fine=False):
     amplitude, relative = model_sweep(folder, parameters)
     figures = model_figures(amplitude, relative)
     levels_a, levels_mean = transistor_levels(folder, header, netlist, fine)
-    transistors = transistor_slope(levels_a, levels_mean)
+    transistors = window_slope(levels_a, levels_mean)
     figures["transistor_slope_mv_dec"] = transistors
-    figures["slope_error_pct"] = 100 * abs(figures["slope_mv_dec"] - transistors) / transistors
+
+    # the model's slope for the comparison is read at the transistors' own levels
+    model_at = np.interp(np.log(levels_a), np.log(amplitude), relative)
+    figures["level_slope_mv_dec"] = window_slope(levels_a, model_at)
+    figures["slope_error_pct"] = 100 * abs(figures["level_slope_mv_dec"] - transistors) / transistors
     figures.update(compare_levels(folder, amplitude, relative, levels_a, levels_mean))
 
     # the model's parameters as read, in the units of the datasheet

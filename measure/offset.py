@@ -6,18 +6,24 @@ from measure.levels import read_levels, settled
 from measure.waves import MeasureError, load, main_guard
 
 STEP_DB = 6.0
-SETTLED_DB = 0.05
-# equal inputs, A 6 dB up, A 6 dB down, then equal again with the trim code set
-RATIOS = (0.0, STEP_DB, -STEP_DB, 0.0)
+# A 6 dB up for the local slope, equal inputs, then equal again with the trim code set
+RATIOS = (STEP_DB, 0.0, 0.0)
+# The equal-input levels must settle to a tenth of the thinnest margin of the rows that read them
+# (trimmed_offset, 0.048 dB at typical). The side level sets only the slope: 0.03 dB there moves an
+# offset below 1 dB by at most 0.005 dB.
+SETTLED_DB = 0.004
+SIDE_SETTLED_DB = 0.03
 
 
 def offset(levels):
-    """Signed offset in dB: the equal-input reading over the slope between the +/-6 dB levels."""
-    by_ratio = {round(level["ratio_db"], 1): level["mean"] for level in levels}
-    for ratio in (-STEP_DB, 0.0, STEP_DB):
+    """Signed offset in dB: the equal-input reading over the slope from the +6 dB level."""
+    by_ratio = {}
+    for level in levels:
+        by_ratio.setdefault(round(level["ratio_db"], 1), level["mean"])
+    for ratio in (0.0, STEP_DB):
         if ratio not in by_ratio:
             raise MeasureError(f"no level at {ratio:+.0f} dB")
-    slope = (by_ratio[STEP_DB] - by_ratio[-STEP_DB]) / (2 * STEP_DB)
+    slope = (by_ratio[STEP_DB] - by_ratio[0.0]) / STEP_DB
     if slope <= 0:
         raise MeasureError("output does not rise with the ratio")
     return by_ratio[0.0] / slope, slope
@@ -29,9 +35,10 @@ def measure(folder):
     ratios = tuple(round(level["ratio_db"], 1) for level in levels)
     if ratios != RATIOS:
         raise MeasureError(f"levels at {ratios} dB, expected {RATIOS}")
-    value, slope = offset(levels[:3])
-    settled(levels, [slope] * len(levels), SETTLED_DB, "dB")
-    return {"offset_db": value, "trimmed_db": levels[3]["mean"] / slope, "local_slope_mv_db": slope * 1e3}
+    value, slope = offset(levels[:2])
+    settled(levels[:1], [slope], SIDE_SETTLED_DB, "dB")
+    settled(levels[1:], [slope] * 2, SETTLED_DB, "dB")
+    return {"offset_db": value, "trimmed_db": levels[2]["mean"] / slope, "local_slope_mv_db": slope * 1e3}
 
 
 if __name__ == "__main__":

@@ -12,13 +12,13 @@ from measure.waves import MeasureError, load, main_guard
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OFFSET = os.path.join(ROOT, "benches", "offset.sp")
 COLUMNS = ["time", "step", "ampa", "ampb", "vmag", "vmid"]
-# the drift runs repeat the untrimmed schedule (equal, +6 dB, -6 dB) with the code held
+# the drift runs repeat the untrimmed schedule (+6 dB, then equal) with the code held
 TEMPERATURES = {"cold": -20, "hot": 85}
 
 READS = """
 * the same code read at both ends of the temperature range
 option temp={temp}
-tran 20n 281.2u 0 40n
+tran 20n $&trimmed_start 0 80n
 wrdata offset_{name}.txt v(step) v(ampa) v(ampb) v(vmag) v(vmid)
 """
 
@@ -32,11 +32,11 @@ def drift_deck(text):
 
 
 def trimmed_reading(path):
-    """Offset in dB of a drift read: the equal-input level over the +/-6 dB slope."""
+    """Offset in dB of a drift read: the equal-input level over the slope from the +6 dB level."""
     levels = read_levels(load(path, COLUMNS), "vmag", "vmid")
     ratios = tuple(round(level["ratio_db"], 1) for level in levels)
-    if ratios != RATIOS[:3]:
-        raise MeasureError(f"{path}: levels at {ratios} dB, expected {RATIOS[:3]}")
+    if ratios != RATIOS[:2]:
+        raise MeasureError(f"{path}: levels at {ratios} dB, expected {RATIOS[:2]}")
     return offset(levels)[0]
 
 

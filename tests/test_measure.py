@@ -239,8 +239,9 @@ def test_offset_without_trimmed_level_fails(tmp_path):
 
 
 def test_offset_sign():
-    levels = [{"ratio_db": 0.0, "mean": -0.0027}, {"ratio_db": 6.0, "mean": 0.0513}, {"ratio_db": -6.0, "mean": -0.0567}]
+    levels = [{"ratio_db": 6.0, "mean": 0.0513}, {"ratio_db": 0.0, "mean": -0.0027}]
     assert offset.offset(levels)[0] == pytest.approx(-0.3, abs=1e-6)
+    assert offset.offset(levels[::-1])[0] == pytest.approx(-0.3, abs=1e-6)
 
 
 # noise

@@ -6,9 +6,6 @@ import pytest
 from measure import model
 from measure.waves import MeasureError
 
-LEVEL = model.LEVEL_CYCLES / 455e3
-
-
 def pair_sweep(i_zero=1.7e-6, i_tail=8.1e-6, v_pair=0.042):
     difference = np.linspace(-0.4, 0.4, 801)
     return difference, model.pair_law(i_zero, i_tail, v_pair)(difference)
@@ -83,39 +80,6 @@ def test_model_range_stops_at_the_noise_floor():
     figures = model.model_figures(*log_sweep(175.0, floor=30e-6))
     assert 60 < figures["range_db"] < 110
     assert figures["slope_mv_dec"] < 175.0
-
-
-def test_transistor_slope_over_the_window_only():
-    amplitude = 1e-4 * 2.0 ** np.arange(11)
-    means = 0.172 * np.log10(amplitude / model.REFERENCE)
-    assert model.transistor_slope(amplitude, means) == pytest.approx(172.0, rel=1e-9)
-    outside = np.concatenate((amplitude, [1.0]))
-    assert model.transistor_slope(outside, np.concatenate((means, [5.0]))) == pytest.approx(172.0, rel=1e-9)
-    with pytest.raises(MeasureError):
-        model.transistor_slope(amplitude[:3], means[:3])
-
-
-def stepped(settle_s, levels=3, slope=8.6e-3):
-    """VMAG - VMID over stepped levels, each settling by exp(-t / settle_s) to 6 dB more than the last."""
-    time = np.arange(0, (levels + 1) * LEVEL, 20e-9)
-    step = np.floor(time / LEVEL) - 1
-    final = slope * 6 * step
-    since = time - (step + 1) * LEVEL
-    previous = slope * 6 * (step - 1)
-    vmag = 1.0 + final + (previous - final) * np.exp(-since / settle_s)
-    return {"time": time, "step": step, "ampa": 1e-4 * 2.0 ** np.maximum(step, 0), "ampb": np.full_like(time, 3e-3),
-            "vmag": vmag, "vmid": np.full_like(time, 1.0)}, [slope * 6 / 6.02] * levels
-
-
-def test_settled_halves_passes_a_fast_output():
-    columns, slopes = stepped(3e-6)
-    model.settled_halves(columns, slopes, 0.05)
-
-
-def test_settled_halves_refuses_a_slow_output():
-    columns, slopes = stepped(15e-6)
-    with pytest.raises(MeasureError):
-        model.settled_halves(columns, slopes, 0.05)
 
 
 def test_renamed_channel_keeps_ports_and_body():

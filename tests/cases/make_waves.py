@@ -63,11 +63,10 @@ def phase_case():
 
 
 def offset_case():
-    # equal inputs read 0.3 dB high, 9 mV/dB, and -0.02 dB once trimmed
+    # 9 mV/dB from the +6 dB level, equal inputs read 0.3 dB high, and -0.02 dB once trimmed
     levels = [
-        {"a": 1e-3, "b": 1e-3, "mean": 9e-3 * 0.3},
         {"a": 1e-3 * 10 ** (6 / 20), "b": 1e-3, "mean": 9e-3 * 6.3},
-        {"a": 1e-3 * 10 ** (-6 / 20), "b": 1e-3, "mean": 9e-3 * -5.7},
+        {"a": 1e-3, "b": 1e-3, "mean": 9e-3 * 0.3},
         {"a": 1e-3, "b": 1e-3, "mean": 9e-3 * -0.02},
     ]
     stepped(levels, ["time", "v(step)", "v(ampa)", "v(ampb)", "v(vmag)", "v(vmid)"], "offset_0p3_db.txt")
