@@ -436,6 +436,27 @@ function bench calibrates at -20 and +20 dB and still reads within 0.55 to 0.62 
 listed miss, the slope row catches it, and the function rows are guarded by a second fault that leaves one
 tap reading nothing (4.5 dB of read error at every corner).
 
+**A sine that starts off its zero crossing swamps 100 uV.** The first overload deck started A at
+sin(30 degrees) x 100 mV, a 50 mV step on the 80 us input coupling, and even the nominal run at tt read a
+recovery of 96 to 102 us. Fix: both inputs are eased in from zero, like every level change.
+
+**VMAG's band read on the raw waveform.** At 100 uV sample 1's ripple of 0.14 dB peak to peak dipped to
+-0.095 dB from the final value and set the recovery at 54 us instead of 36.7 us. The ripple has its own
+rows, so the recovery reads VMAG and the phase averaged over one IF cycle.
+
+**Overload recovery held by the couplings.** After A drops from 100 mV to 100 uV, channel A's stage 4
+output moves from about +0.5 mV (limited) to its pair offset times the gain, -9.9 mV in mismatch sample 1.
+C5 (20 us) carries that step to stage 5's input against a 7 mV signal, and C7 high-passes the mean shift
+that stages 5 and 6 make of it (-80 mV at 8.8 us, -9 mV at 22 us against 60 to 66 mV peak). Stage 8's
+output sits off centre, so comparator A's rising edges come 82, 52, 38 and 28 degrees late up to 18 us,
+and the XOR reading is within 1 degree after 34 us (15.4 us with no mismatch). VMAG is not affected, and
+PSIGN stays right through its averaging (`signoff sim recovery --samples 5` at tt). The recovery is met
+everywhere (37.6, 44.1, 31.8 us at tt, ss_cold, ff_hot, 36.7 to 37.7 us over five samples), each time set
+by VMAG's own filter, so the couplings stay. C5 and C7 at 250 kOhm (5 us) cut the phase part of sample 1
+from 34.2 to 11.3 us, but moved the phase reading between 100 uV and 100 mV at 30 degrees from -1.1 to
++2.9 degrees, where phase_unequal has little margin. The sign bench reads its bits at 100 uV only after
+four unread units (52.7 us) behind the drop.
+
 ## Model
 
 **A sine law read the slope 21 % low.** The first model applied the rectifier's DC law, averaged over a
@@ -493,3 +514,29 @@ runs started after 27 minutes and CI took 46 minutes.
 the extracted subtractor's operating point put IA at -3.6e7 V with the mirror off, and the bench read a
 negative mirror ratio. Fix: `.nodeset v(ia)={vdd-0.7}` in `benches/model_blocks.sp`; the model's rows read
 as before (model_own_slope 170.1 mV/decade at tt).
+
+**A phase run that outlasted its limit.** Measuring the benches one at a time at tt on a busy machine (load
+13 on 8 cores), the phase bench was stopped by its 60-minute limit after 1968 CPU-s, short of its 967 us at
+10 ns. On a 2-core machine `make check` started every configuration at once, 16 to 18 simulations, so any
+run of more than a few CPU-minutes could meet its limit there. Fix: the configurations run one after another,
+each on every core (`make check`), and the decks were cut (see the table below).
+
+**Shorter magnitude levels read less ripple.** At 26 cycles a level instead of 32 the magnitude bench read
+0.1809 dB of ripple at ff_hot against 0.184 dB at 32 (`signoff sim` of a trial deck at ff_hot; the CI run at
+ae6b01f), a move of 0.003 dB against the tenth of the row's 0.016 dB margin that a cut may take. The last
+quarter spans six cycles instead of eight, and the ripple's peak-to-peak grows with the cycles it covers.
+The slope and range did not move (174.98 against 175.0 mV/decade). Fix: none; the magnitude deck keeps 32
+cycles.
+
+**80 ns steps helped only the offset run.** The offset deck at 80 ns read the offsets of the nominal run and two
+mismatch samples within 0.0006 dB and the trimmed offsets within 0.0009 dB of the same deck at 40 ns, in 147
+instead of 183 CPU-s a run. The slope deck gained 4 % (and moved 0.3 mV/decade), the function deck nothing,
+because their steps are set by the limited stages' and the sign block's edges rather than by the bound.
+Fix: 80 ns in the offset deck alone.
+
+**The one-sided slope reads 2 % low.** With the slope from the +6 dB level alone, the local slope at 1 mV read
+8.34 to 8.42 mV/dB against 8.53 to 8.60 from the two sides (`signoff sim offset --samples 2` at tt, old and new
+deck), so the untrimmed offsets read 2 % larger (-0.3410 against -0.3341 dB in sample 2). That sample's code
+went from 6 to 7 LSB and its trimmed offset from -0.024 to +0.029 dB: a code near half an LSB can go either
+way, and the trimmed spread stays that of the quantisation. This was taken, as the plan's review allowed for
+the one-sided slope (0.007 dB of sigma added).
