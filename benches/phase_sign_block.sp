@@ -40,25 +40,32 @@ tran 1n 19.8u 0 1n
 * four edges each way after 10 us
 let rise_a = 0
 let rise_b = 0
-let fall_a = 0
 let fall_b = 0
 foreach k 1 2 3 4
   meas tran ra trig v(ina) val=0 rise=$k td=10u targ v(sqa) val=0 rise=$k td=10u
   meas tran rb trig v(inb) val=0 rise=$k td=10u targ v(sqb) val=0 rise=$k td=10u
-  meas tran fa trig v(ina) val=0 fall=$k td=10u targ v(sqa) val=0 fall=$k td=10u
   meas tran fb trig v(inb) val=0 fall=$k td=10u targ v(sqb) val=0 fall=$k td=10u
   let rise_a = rise_a + ra/4
   let rise_b = rise_b + rb/4
-  let fall_a = fall_a + fa/4
   let fall_b = fall_b + fb/4
 end
+
+* The flip-flop takes A's rising edge against B's rising edge near 0 degrees and against B's falling
+* edge near 180 degrees, so the row holds the worse of the two.
 let delay_a_ns = 1e9*rise_a
 let delay_b_ns = 1e9*rise_b
-let delay_mismatch_ps = 1e12*(rise_a - rise_b)
-let fall_mismatch_ps = 1e12*(fall_a - fall_b)
+let fall_b_ns = 1e9*fall_b
+let rise_match_ps = 1e12*(rise_a - rise_b)
+let fall_match_ps = 1e12*(rise_a - fall_b)
+let delay_mismatch_ps = rise_match_ps
+if abs(fall_match_ps) > abs(rise_match_ps)
+  let delay_mismatch_ps = fall_match_ps
+end
 print delay_a_ns
 print delay_b_ns
+print fall_b_ns
+print rise_match_ps
+print fall_match_ps
 print delay_mismatch_ps
-print fall_mismatch_ps
 .endc
 .end

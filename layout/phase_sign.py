@@ -131,19 +131,20 @@ def level(y, x, rings, below_first=(), above_first=(), gap=ROW_GAP):
 def comparator():
     """One comparator with x as the distance from the axis. Its input pair, nearest the axis, is interleaved
     ABBA between dummies; NBS runs in to the axis, the supplies out to trunks at the outer edge, and the
-    mirror's nodes cross between the bands on trunks in the gap between the two rings."""
+    load's nodes cross between the bands on trunks in the gap between the two rings."""
     nfets = dict(kind="nfet", ring="VSS", segments=[
-        seg(2, 0.35, *with_dummies(["INP", "INN", "INN", "INP"], ["diode", "tail", "cmp", "tail", "diode"])),
-        seg(6, 2, ["NBS", "NBS"], ["tail", "VSS", "drive"]),
-        seg(0.5, 0.15, ["drive"], ["OUT", "VSS"]),
+        seg(2, 0.35, *with_dummies(["INP", "INN", "INN", "INP"], ["left", "tail", "right", "tail", "left"])),
+        seg(6, 2, ["NBS"], ["tail", "VSS"]),
+        seg(1, 0.5, ["sink", "sink"], ["sink", "VSS", "out"]),
+        seg(0.5, 0.15, ["out"], ["OUT", "VSS"]),
     ])
     pfets = dict(kind="pfet", ring="VDD", segments=[
-        seg(2, 0.5, ["diode", "diode"], ["diode", "VDD", "cmp"]),
-        seg(1, 0.5, ["cmp"], ["drive", "VDD"]),
-        seg(1, 0.15, ["drive"], ["OUT", "VDD"]),
+        seg(2, 0.5, ["left", "left"], ["left", "VDD", "sink"]),
+        seg(2, 0.5, ["right", "right"], ["right", "VDD", "out"]),
+        seg(1, 0.15, ["out"], ["OUT", "VDD"]),
     ])
-    below, above, top, (middle, right) = level(0, 2500, [nfets, pfets], ("INP", "INN", "NBS"), gap=4400)
-    inner = {net: [middle + 1100 * (i + 1)] for i, net in enumerate(("diode", "cmp", "drive"))}
+    below, above, top, (middle, right) = level(0, 2500, [nfets, pfets], ("INP", "INN", "NBS"), gap=5600)
+    inner = {net: [middle + 1100 * (i + 1)] for i, net in enumerate(("left", "right", "sink", "out"))}
     edge = {"VDD": right + 2000, "VSS": right + 4000}
     for net, (x,) in inner.items():
         trunk(x, [below.y[net], above.y[net]], net)

@@ -6,7 +6,7 @@ import numpy as np
 from measure.levels import local_slopes, read_levels, settled, worst_ripple
 from measure.waves import MeasureError, line_fit, load, main_guard
 
-SETTLED_DEG = 0.1
+SETTLED_DEG = 0.05
 
 
 def linearity(phases, means):

@@ -1,5 +1,5 @@
-"""sign bench: the flip-flop's bit in 6-cycle levels, the thresholds near 0 and 180 degrees, PSIGN's
-settling after a sign change, and the uncertain band at 100 uV estimated from .noise."""
+"""sign bench: the flip-flop's bit in 6-cycle levels, PSIGN's settling after a sign change and the
+uncertain band at 100 uV estimated from .noise. The threshold reading serves the sign_threshold bench."""
 import math
 import os
 from statistics import NormalDist
@@ -11,7 +11,7 @@ from measure.waves import IF_HZ, PERIOD, MeasureError, load, main_guard
 CLOCK = "xdut.xsgn.clock"
 BIT = "xdut.xsgn.bit"
 AVERAGE = "xdut.xsgn.average"
-COLUMNS = ["time", "step", "kind", "ampa", "ampb", "phase", "drivep", "psign", CLOCK, BIT, AVERAGE]
+COLUMNS = ["time", "step", "kind", "ampa", "ampb", "phase", "psign", CLOCK, BIT, AVERAGE]
 NOISE_COLUMNS = ["frequency", "onoise_spectrum", "inoise_spectrum"]
 
 # unit kinds written by the deck
@@ -115,6 +115,17 @@ def threshold(ramp, edges, bits, phases, name):
         print(f"the bit changes {len(changes)} times on the ramp through {name}, "
               f"over {np.min(middles):.2f} to {np.max(middles):.2f} degrees")
     return float(np.mean(middles))
+
+
+def thresholds(found, edges, bits, phases):
+    """Phases where the bit changes on the ramps through 0 and through 180 degrees, the latter less 180."""
+    ramps = {kind: [unit for unit in found if unit["kind"] == kind] for kind in (RAMP_ZERO, RAMP_HALF)}
+    for kind, name in ((RAMP_ZERO, "0 degrees"), (RAMP_HALF, "180 degrees")):
+        if not ramps[kind]:
+            raise MeasureError(f"no ramp through {name} in the data")
+    zero = threshold(ramps[RAMP_ZERO], edges, bits, phases, "0 degrees")
+    half = threshold(ramps[RAMP_HALF], edges, bits, phases, "180 degrees") - 180.0
+    return zero, half
 
 
 def settling(columns, found, high):
@@ -242,7 +253,6 @@ def measure(folder):
     found = units(columns)
     high = rail(columns[BIT])
     edges, bits = sampled_bits(time, columns[CLOCK], columns[BIT], high)
-    phases = np.interp(edges, time, columns["drivep"])
 
     # wrong bits
     levels = [unit for unit in found if unit["kind"] == LEVEL]
@@ -250,14 +260,6 @@ def measure(folder):
         raise MeasureError(f"{len(levels)} sign levels in the data")
     errors, read = count_errors(levels, edges, bits)
     print(f"{read} bits read over {len(levels)} levels, {errors} wrong")
-
-    # thresholds
-    ramps = {kind: [unit for unit in found if unit["kind"] == kind] for kind in (RAMP_ZERO, RAMP_HALF)}
-    for kind, name in ((RAMP_ZERO, "0 degrees"), (RAMP_HALF, "180 degrees")):
-        if not ramps[kind]:
-            raise MeasureError(f"no ramp through {name} in the data")
-    zero = threshold(ramps[RAMP_ZERO], edges, bits, phases, "0 degrees")
-    half = threshold(ramps[RAMP_HALF], edges, bits, phases, "180 degrees") - 180.0
 
     # settling and the average's own figures
     settle, start, end = settling(columns, found, high)
@@ -275,8 +277,6 @@ def measure(folder):
 
     return {
         "errors": float(errors),
-        "zero_deg": zero,
-        "half_deg": half,
         "psign_settle_us": settle * 1e6,
         "band_deg": half_width,
         "jitter_deg": jitter,

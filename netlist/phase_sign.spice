@@ -4,31 +4,37 @@
 .subckt phase_sign AP AN BP BN PSIGN NBS VDD VSS
 
 * channel A comparator
-* The pair's gates are stage 8's only extra load: about 9 fF a side against its 1.7 pF.
-* The pair is fully steered by 300 mV, so its output swings from VDD down to the tail node.
-XMA1 a_diode AP a_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2 a_cmp AN a_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA3 a_diode a_diode VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA4 a_cmp a_diode VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail, one NBS unit (5 uA)
+* pair: its gates are stage 8's only extra load, about 9 fF a side against its 1.7 pF
+XMA1 a_left AP a_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 a_right AN a_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, one NBS unit (5 uA), which the pair steers fully within stage 8's 300 mV swing
 XMAT a_tail NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* gain stage to full swing: half the mirror's width, so it sits low at rest against one 5 uA unit
-XMA5 a_drive a_cmp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA6 a_drive NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* inverter to the flip-flop's clock
-XMA7 clock a_drive VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA8 clock a_drive VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* diode loads at the old mirror's size, so that each side's current is copied both ways
+XMA3 a_left a_left VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA4 a_right a_right VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the right side's current pulls the output up, the left side's, turned by the NMOS mirror, pulls it
+* down: the output slews at the same 5 uA both ways, so the square's rising and falling delays match
+XMA5 a_out a_right VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA6 a_sink a_left VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS mirror at half the PMOS width, for about the same gate drive at the same current
+XMA7 a_sink a_sink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA8 a_out a_sink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inverter to the flip-flop's clock, squaring the output's rail-to-rail swing
+XMA9 clock a_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA10 clock a_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* channel B comparator, a copy of A's
-XMB1 b_diode BP b_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 b_cmp BN b_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB3 b_diode b_diode VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB4 b_cmp b_diode VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* channel B comparator, a copy of A's, into the flip-flop's data input
+XMB1 b_left BP b_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 b_right BN b_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBT b_tail NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMB5 b_drive b_cmp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB6 b_drive NBS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMB7 data b_drive VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB8 data b_drive VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB3 b_left b_left VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4 b_right b_right VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB5 b_out b_right VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB6 b_sink b_left VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB7 b_sink b_sink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB8 b_out b_sink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB9 data b_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB10 data b_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * TSPC flip-flop, rising edge
 * No latch loop, because with a 10 ns time step ngspice flipped the loops of a static

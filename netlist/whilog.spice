@@ -27,4 +27,10 @@ XBIAS IBIAS NBS NBR VCM VCAS VMID VDD VSS bias
 CWA IA VSS 200f
 CWB IB VSS 200f
 
+* wire load: stage 8 of each channel runs to the XOR and the sign block, an estimate until the top is drawn
+CWAP AOUTP VSS 100f
+CWAN AOUTN VSS 100f
+CWBP BOUTP VSS 100f
+CWBN BOUTN VSS 100f
+
 .ends whilog

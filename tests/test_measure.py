@@ -209,6 +209,31 @@ def test_phase_case(tmp_path):
     assert figures["ripple_deg"] == pytest.approx(4.706, abs=1e-3)
 
 
+def unsettle(folder, step, degrees):
+    """Move the last quarter of one level of the phase case by DEGREES at its 5 mV a degree."""
+    path = os.path.join(folder, "phase.txt")
+    with open(path) as handle:
+        header = handle.readline()
+    data = np.loadtxt(path, skiprows=1)
+    level = data[:, 1] == step
+    end = data[level, 0].max()
+    data[level & (data[:, 0] >= end - 3 * waves.PERIOD), 5] -= 5e-3 * degrees
+    np.savetxt(path, data, header=header.strip(), comments="")
+
+
+def test_phase_unsettled_level_fails(tmp_path):
+    folder = bench_folder(tmp_path, "phase_1p5_deg.txt", "phase")
+    unsettle(folder, 9, 0.07)
+    with pytest.raises(MeasureError):
+        phase.measure(folder)
+
+
+def test_phase_level_within_tolerance_reads(tmp_path):
+    folder = bench_folder(tmp_path, "phase_1p5_deg.txt", "phase")
+    unsettle(folder, 2, 0.03)
+    assert phase.measure(folder)["error_deg"] == pytest.approx(1.5, abs=0.05)
+
+
 def test_phase_shift_signs_and_order():
     equal = {80.0: 0.4}
     slope = -0.005

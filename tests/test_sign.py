@@ -19,10 +19,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 PLAN = [(0, 10, 10, 10e-3, 10e-3),
         (1, 10, 10, 10e-3, 10e-3), (1, 90, 90, 10e-3, 10e-3), (1, -90, -90, 10e-3, 10e-3),
         (1, -10, -10, 10e-3, 10e-3), (1, -150, -150, 10e-3, 10e-3),
-        (0, -4, -4, 10e-3, 10e-3), (2, -4, -2, 10e-3, 10e-3), (2, -2, 0, 10e-3, 10e-3), (2, 0, 2, 10e-3, 10e-3),
-        (2, 2, 4, 10e-3, 10e-3),
-        (0, 176, 176, 10e-3, 10e-3), (3, 176, 178, 10e-3, 10e-3), (3, 178, 180, 10e-3, 10e-3),
-        (3, 180, 182, 10e-3, 10e-3), (3, 182, 184, 10e-3, 10e-3),
+        (1, 30, 30, 100e-3, 3e-3), (0, 30, 30, 100e-6, 3e-3),
         (1, 30, 30, 100e-6, 3e-3), (1, -30, -30, 100e-6, 3e-3)]
 CHANGE_UNIT = 3
 
@@ -32,16 +29,17 @@ def clock_edge_times(count):
     return (np.arange(count) + 0.125) * PERIOD
 
 
-def write_sign(folder, zero=0.7, half=-1.2, tau=20e-6, upper=0.57, lower=0.33, invert=False, flips=(), drop=None):
+def write_sign(folder, zero=0.7, half=-1.2, tau=20e-6, upper=0.57, lower=0.33, invert=False, flips=(), drop=None,
+               plan=PLAN, name="sign.txt"):
     """A run whose bit changes at `zero` and at 180 + `half` degrees, averaged with time constant tau
     and sliced at `upper` and `lower` of the rail. flips: edge indices whose bit is wrong."""
-    cycles = 6 * len(PLAN)
+    cycles = 6 * len(plan)
     time = np.arange(cycles * POINTS) * PERIOD / POINTS
-    unit = np.minimum((time / UNIT).astype(int), len(PLAN) - 1)
+    unit = np.minimum((time / UNIT).astype(int), len(plan) - 1)
     since = time - unit * UNIT
-    kind = np.array([PLAN[k][0] for k in unit], dtype=float)
-    start_phase = np.array([PLAN[k][1] for k in unit], dtype=float)
-    end_phase = np.array([PLAN[k][2] for k in unit], dtype=float)
+    kind = np.array([plan[k][0] for k in unit], dtype=float)
+    start_phase = np.array([plan[k][1] for k in unit], dtype=float)
+    end_phase = np.array([plan[k][2] for k in unit], dtype=float)
     drive = start_phase + (end_phase - start_phase) * since / UNIT
 
     # bit after each edge, from the phase at the edge
@@ -76,8 +74,8 @@ def write_sign(folder, zero=0.7, half=-1.2, tau=20e-6, upper=0.57, lower=0.33, i
         "time": time,
         "v(step)": unit - 1.0,
         "v(kind)": kind,
-        "v(ampa)": np.array([PLAN[k][3] for k in unit]),
-        "v(ampb)": np.array([PLAN[k][4] for k in unit]),
+        "v(ampa)": np.array([plan[k][3] for k in unit]),
+        "v(ampb)": np.array([plan[k][4] for k in unit]),
         "v(phase)": start_phase,
         "v(drivep)": drive,
         "v(psign)": psign,
@@ -87,7 +85,7 @@ def write_sign(folder, zero=0.7, half=-1.2, tau=20e-6, upper=0.57, lower=0.33, i
     }
     if drop:
         del columns[drop]
-    with open(folder / "sign.txt", "w") as handle:
+    with open(folder / name, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.9e")
     shutil.copy(os.path.join(CASES, "sign_noise_case.txt"), folder / "sign_noise.txt")
@@ -102,20 +100,12 @@ def first_edge_after(time):
 def test_known_run(tmp_path):
     figures = sign.measure(write_sign(tmp_path))
     assert figures["errors"] == 0
-    # the ramps run at 1/3 degree a cycle, so the change is found within 1/6 degree
-    assert figures["zero_deg"] == pytest.approx(0.7, abs=0.17)
-    assert figures["half_deg"] == pytest.approx(-1.2, abs=0.17)
     assert figures["tau_us"] == pytest.approx(20.0, rel=0.01)
     # PSIGN falls where the average, starting at the rail, reaches 0.33 of it
     change = CHANGE_UNIT * UNIT
     expected = first_edge_after(change) - change + 20e-6 * math.log(1 / 0.33)
     assert figures["psign_settle_us"] == pytest.approx(expected * 1e6, abs=0.05)
-
-
-def test_thresholds_swapped_sign(tmp_path):
-    figures = sign.measure(write_sign(tmp_path, zero=-1.5, half=2.0))
-    assert figures["zero_deg"] == pytest.approx(-1.5, abs=0.17)
-    assert figures["half_deg"] == pytest.approx(2.0, abs=0.17)
+    assert "zero_deg" not in figures
 
 
 def test_slower_average(tmp_path):
@@ -125,11 +115,13 @@ def test_slower_average(tmp_path):
 
 def test_wrong_bits_counted_only_after_the_ease(tmp_path):
     edges = clock_edge_times(6 * len(PLAN))
-    # unit 2 (+90): its last edge; unit 17 (-30 at 100 uV): its last edge; unit 4: its first edge, in the ease
+    # unit 2 (+90): its last edge; unit 9 (-30 at 100 uV): its last edge; unit 4: its first edge, in the
+    # ease; unit 7, the unread unit after the drop to 100 uV: its last edge
     last_of_2 = int(np.flatnonzero(edges < 3 * UNIT)[-1])
-    last_of_17 = int(np.flatnonzero(edges < 18 * UNIT)[-1])
+    last_of_9 = int(np.flatnonzero(edges < 10 * UNIT)[-1])
     first_of_4 = int(np.flatnonzero(edges >= 4 * UNIT)[0])
-    figures = sign.measure(write_sign(tmp_path, flips=(last_of_2, last_of_17, first_of_4)))
+    last_of_7 = int(np.flatnonzero(edges < 8 * UNIT)[-1])
+    figures = sign.measure(write_sign(tmp_path, flips=(last_of_2, last_of_9, first_of_4, last_of_7)))
     assert figures["errors"] == 2
 
 
@@ -190,8 +182,3 @@ def test_garbled_noise(tmp_path):
     shutil.copy(os.path.join(CASES, "sign_noise_garbled.txt"), os.path.join(folder, "sign_noise.txt"))
     with pytest.raises(MeasureError):
         sign.measure(folder)
-
-
-def test_threshold_outside_ramp(tmp_path):
-    with pytest.raises(MeasureError):
-        sign.measure(write_sign(tmp_path, zero=6.0))
