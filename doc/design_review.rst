@@ -6,7 +6,10 @@ findings below were fixed in it. A later reading of the plan added R1 and R2, an
 of the first landed circuit (its netlists read, its benches run at the locked corners and
 at four crossings) added F1 to F6 and C1. The review of the two modes and the drawn macro
 added M1 to M6, and the review of the released circuit (a clean-clone run, its waveforms,
-slow supply ramps, crossed skews and an ADC's sampling capacitor) added G1 to G5. The last
+slow supply ramps, crossed skews and an ADC's sampling capacitor) added G1 to G5. The review
+of the sign-off cost and the macro plan added S1 to S5, and the review of the drawn blocks (a
+clean-clone run, the sign bench's waveforms, skews, mismatch samples of the sign bench and
+brown-outs) added H1 to H3. The last
 column names the row or run that covers each case; its status (met, or open and listed in
 ``signoff/pending``) is from the clean-clone run that the README's table of results names.
 
@@ -250,3 +253,69 @@ column names the row or run that covers each case; its status (met, or open and 
      - minor
      - The two benches run at once.
      - ``make sim``
+   * - S1
+     - A CPU budget with no arithmetic behind it: the phase, sign and offset benches alone
+       took 160 to 185 CPU-minutes, and the magnitude deck ran sixteen times, nine of them
+       inside the model bench through slope_ibias's ``at``.
+     - serious
+     - A table of every bench's CPU-minutes a run and runs in CI, before and after, in the
+       design notes. The model's comparison, the slope against IBIAS and the crossings' slope
+       take a slope deck of six 12 dB levels; the offset run reads its slope from one side
+       level at 80 ns; function, step, phase and sign levels no longer than settling needs.
+     - The table in the design notes (Sign-off cost); open: the whole is at about 60 % of its
+       CPU-minutes before, not 45 %
+   * - S2
+     - On 2 cores ``make check`` started every configuration at once, 16 to 18 simulations,
+       so a run of a few CPU-minutes could pass its 30-minute limit.
+     - serious
+     - The configurations run one after another, each at ``-j nproc``.
+     - ``make check``; open: a clean-clone run under ``taskset -c 0,1`` needs about 180
+       minutes at the present cost, over the 110 allowed
+   * - S3
+     - One deck for the phase and sign rows would not be shorter than two.
+     - serious
+     - Two decks kept. The sign thresholds moved to a short deck of their own with mismatch
+       rows, and the sign deck lost its ramps; the phase deck runs at 20 ns with 34-cycle levels.
+     - Phase and sign rows at three corners, ``sign_threshold`` rows
+   * - S4
+     - Settling tolerances looser than the margins they guard (0.05 dB against 0.048 dB of
+       trimmed_offset, 0.1 degree against 0.06 of phase_unequal), and no load on the stage 8
+       lines.
+     - serious
+     - The offset bench's equal-input levels settle to 0.004 dB and the phase levels to 0.05
+       degree, so that a level cut too short fails. Each stage 8 line carries 100 fF in
+       ``whilog.spice`` until the top is drawn.
+     - ``trimmed_offset``, ``offset_nominal`` and ``phase_unequal`` rows, the before and
+       after table
+   * - S5
+     - The outline is a bounding box: the blocks sum to 0.963 mm^2, but stacked channels and a
+       column beside them are 1243 x 788 um, and the bias cell as drawn fits nowhere.
+     - serious
+     - The bias cell is to be redrawn into the column's free space and the macro's outline
+       held to 1.1 mm^2 by a goal.
+     - Open: the macro is not drawn yet
+   * - H1
+     - The sign threshold near 180 degrees rests on A's rising delay against B's falling
+       delay; it read -2.92 degrees at sf, 1.7 V, -20 C, and mismatch moved it by about 1.3
+       degrees.
+     - serious
+     - Comparators with matched rising and falling delays; the block's own row takes the worse
+       of A's rise against B's rise and against B's fall. The thresholds have a deck of their
+       own with rows over five mismatch samples at typical.
+     - ``sign_delay_match`` (``signoff/phase_sign.toml``), ``sign_zero_deg``,
+       ``sign_half_deg`` and their ``_mismatch`` rows, the sf and fs skews in the sweep record
+   * - H2
+     - phase_unequal read 2.94 degrees at ss_cold and 2.98 at sf, 1.7 V, -20 C, against 3, and
+       any load on the stage 8 lines moves it.
+     - serious
+     - Feedforward capacitors retuned (60 um across stage 2, 15.6 um across stages 3 to 8) with
+       the load capacitors trimmed to keep each stage at 3 MHz, and 100 fF on each stage 8 line.
+     - ``phase_unequal`` at every corner, the sf skew in the sweep record
+   * - H3
+     - After A drops from 100 mV to 100 uV, channel A's comparator edges stayed irregular for
+       about 12 us in a mismatch sample, and a sign bit read 10 us into the next level was wrong.
+     - moderate
+     - Traced to C5 and C7 carrying the step of stage 4's offset between its limited and linear
+       states. The recovery is set by VMAG's own filter at every corner and sample, so the
+       couplings stay; the sign bench reads no bit in the 53 us after the drop.
+     - ``overload_recovery`` and ``overload_recovery_mismatch`` rows

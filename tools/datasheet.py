@@ -407,6 +407,7 @@ CHARACTERISTICS = [
     ("sign_half_deg", "phase less 180 degrees where PSIGN changes about 180 degrees", "extracted"),
     ("sign_band", "uncertain band of PSIGN at A = 100 uV, half-width, an estimate from .noise", "extracted"),
     ("psign_settle", "PSIGN settling after a sign change", "extracted"),
+    ("overload_recovery", "recovery after A drops from 100 mV to 100 uV: VMAG to 0.1 dB, phase to 1 degree, PSIGN right", "extracted"),
     ("trim_lsb", "trim step against its design ratio (one 128th of the NBR unit)", "extracted"),
     ("supply_ramp", "largest supply current over a slow supply ramp", "extracted"),
     ("model_own_slope", "model slope", "model"),

@@ -56,6 +56,17 @@ block's own configuration in the clean-clone CI run at ae6b01f.
 
 ## Results
 
+Since the run below, the feedforward capacitors of the channel were retuned for the phase reading's shift
+with amplitude, the sign block's comparators were given matched rising and falling delays, each stage 8 line
+carries a 100 fF wiring estimate, and the benches were shortened; the overload recovery and the sign
+thresholds over mismatch have rows of their own. A clean-clone `.ci/run` of that commit (7bac70e) on this
+machine's 8 cores was stopped with the session, part way through the whole IP's rows; the rows it had read
+were all met: ratio range 60 dB, slope 170.9, 168.4 and 174.7 mV/decade, ripple 0.115, 0.078 and 0.179 dB,
+input noise 11.7, 10.8 and 12.8 nV/rtHz at tt, ss_cold and ff_hot, the untrimmed offset over 19 samples
+-0.446 to +0.466 dB and the trimmed offset -0.055 to +0.060 dB (3 sigma). The tables below are still from
+the earlier run, and the figures that the new rows and blocks gave in their own runs are in
+`doc/design_review.rst` and `doc/design_notes.md`.
+
 The figures are from `.ci/run` in a fresh clone of commit ae6b01f on this machine's 8 cores with nothing
 else running (46 minutes wall, 324 CPU-minutes), where every block was simulated as extracted from its layout with fingers and
 resistor segments merged. The wiring between the blocks is still an estimated load on IA and IB. Every row
@@ -88,7 +99,10 @@ The modes' rows:
 | trim_window, full-scale change over X's window | at most 0.5 LSB | 0.020 | 0.025 | 0.017 | met |
 | sign_errors, wrong sampled bits over 30 levels | 0 | 0 | 0 | 0 | met |
 | sign_zero_deg, sign_half_deg, where the bit changes about 0 and 180 degrees | within +/-3 degrees | 0.229, -0.936 | 0.244, -1.92 | 0.215, -0.618 | met |
+| sign thresholds over five
 | psign_settle, after a sign change | at most 50 us | 28.8 | 39.3 | 21.4 | met |
+| overload_recovery
+| overload_recovery_mismatch
 | sign_band, uncertain band at A = 100 uV, an estimate from .noise | at most 10 degrees | 8.16 | 5.00 | 8.87 | met |
 | phase_scale | 4.75 to 5.25 mV/degree | 4.995 | 4.963 | 5.047 | met |
 | supply_ramp, largest supply current over a 1 ms supply ramp | at most 3.6 mA | 1.52 | 1.23 | 1.87 | met |
@@ -172,7 +186,7 @@ characteristics over the three corners and the main curves.
 
 ```
 make sim        # the whole IP at typical: VMAG over the function levels, VPHS over 20 to 160 degrees, PNGs in build/sim/
-make check      # tests of the measurement code, the channel's GDS and extraction, the model, then signoff run on every configuration in signoff/ at once
+make check      # tests of the measurement code, every block's GDS and extraction, the model, then signoff run on each configuration in signoff/ in turn, on every core
 make crossings  # stage, loops, headroom, function and magnitude at the 16 crossings, outside CI
 make sweep      # the model at every corner and the transistors in 1 dB steps at typical, outside CI
 make trim-drift # five mismatch samples trimmed at 27 C and read at -20 and 85 C, outside CI
@@ -191,10 +205,9 @@ under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which
 `make check` prints first. Python packages are in `requirements.txt`.
 
-The whole-circuit benches simulate the channel as Magic extracts it from the layout, with its parallel
+The whole-circuit benches simulate every block as Magic extracts it from the layout, with its parallel
 fingers and series resistor segments merged by `tools/merge_fingers.py` (every capacitor kept), because the
-kit's behavioural res_xhigh_po and one device a finger made them five times slower. The bias cell, the
-subtractor, the XOR, the sign block and the trim DAC are not drawn yet and are simulated as schematics.
+kit's behavioural res_xhigh_po and one device a finger made them five times slower.
 
 ## Ports
 
@@ -217,7 +230,7 @@ subtractor, the XOR, the sign block and the trim DAC are not drawn yet and are s
 | `netlist/` | one subcircuit a file: `lim_stage`, `ac_couple`, `rectifier`, `channel`, `subtractor`, `phase_xor`, `phase_sign`, `trim_dac`, `bias`, top `whilog` |
 | `layout/` | one gdstk script a block (`channel`, `subtractor`, `bias`, `phase_xor`, `trim_dac`, `phase_sign`) and `devices.py`, the device-drawing functions they share |
 | `model/` | `whilog.va`, the envelope model for OpenVAF |
-| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage`, `headroom`, `step`, `loops`, `channel`, `trim` (the DAC alone at DC), `sign`, `ramp` (a 1 ms supply ramp) and `adc_sample`, one short bench a drawn block (`NAME_block`), the model's block decks (`model_chain`, `model_blocks`), and the stimulus and ADC-load fixtures |
+| `benches/` | ngspice decks, one for each row that runs on transistors, plus `stage`, `headroom`, `step`, `loops`, `channel`, `trim` (the DAC alone at DC), `sign`, `sign_threshold` (the slow ramps through 0 and 180 degrees), `recovery` (a 60 dB drop of A out of overload), `slope` (six 12 dB levels, for the model's comparison, the slope against IBIAS and the crossings), `ramp` (a 1 ms supply ramp) and `adc_sample`, one short bench a drawn block (`NAME_block`), the model's block decks (`model_chain`, `model_blocks`), the stimulus and ADC-load fixtures, and the stepped stimulus that the magnitude and slope decks share |
 | `measure/` | Python measurements run as each bench's post, and the command benches of the bias loops and the model |
 | `signoff/` | the locked limits (an equal copy), the configurations (`whilog`, one a drawn block, `crossed`), the open items, and in `sweeps/` the 16 crossings, the model's fine sweep, the trim drift and the ADC sampling bench |
 | `tests/` | tests of the measurement code, their cases and the planted faults |

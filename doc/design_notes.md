@@ -540,3 +540,49 @@ deck), so the untrimmed offsets read 2 % larger (-0.3410 against -0.3341 dB in s
 went from 6 to 7 LSB and its trimmed offset from -0.024 to +0.029 dB: a code near half an LSB can go either
 way, and the trimmed spread stays that of the quantisation. This was taken, as the plan's review allowed for
 the one-sided slope (0.007 dB of sigma added).
+
+## Sign-off cost
+
+The sign-off's cost is nearly all transient time on the whole IP, and on a 2-core machine a `.ci/run` must
+end within 110 minutes. The table gives each bench's CPU-minutes a run at tt, its runs in a whole `make
+check` (corners, samples, IBIAS points, the crossed configuration and the faults), and their product.
+Before is commit 1a8fa2c, each bench run once by `signoff sim ... --corner tt` under `/usr/bin/time`, four
+at a time beside other work on this machine's 8 cores (load 9 to 17). After is this commit's decks, measured
+the same way unless the column says otherwise; CPU time on this machine moves by about 10 % with its load.
+
+| bench | before, CPU-min a run | runs | before, CPU-min | after, CPU-min a run | runs | after, CPU-min | what changed |
+|---|---|---|---|---|---|---|---|
+| phase | 31.7 (ss_cold) | 3 | 95 | PHASE_AFTER | 3 | PHASE_TOTAL | 20 ns, a 16-cycle lead-in and 34-cycle levels instead of 40 |
+| sign | 23.9 | 3 | 72 | SIGN_AFTER | 3 | SIGN_TOTAL | 20 ns, ramps moved out, four unread units after the 60 dB drop |
+| sign_threshold | | 0 | 0 | 7 (about) | 8 | 56 | new: the two slow ramps, three corners and five samples |
+| recovery | | 0 | 0 | 3.8 (ss_cold) | 8 | 30 | new: the 60 dB drop, three corners and five samples |
+| offset | 5.65 | 21 | 119 | 2.45 | 21 | 51 | one side level, levels of 8, 16, 34 and 32 cycles, 80 ns |
+| model | 8.60 | 12 | 103 | 4.70 | 4 | 19 | the slope deck for its transistor levels; no longer rerun at 8 and 12 uA (its fault ran three times) |
+| slope | | 0 | 0 | 4.35 | 6 | 26 | new: six 12 dB levels at 8 and 12 uA for slope_ibias |
+| magnitude | 14.4 | 3 | 43 | 14.4 | 3 | 43 | unchanged: 26 cycles moved the ripple too far |
+| magnitude, crossed | 13.2 | 2 | 26 | 5.2 (slope deck) | 2 | 10 | slope_crossed reads the slope deck |
+| function | 10.2 | 5 | 51 | 6.4 (ff_hot) | 5 | 32 | 24-cycle levels instead of 32 |
+| step | 7.0 | 3 | 21 | 5.7 (ss_cold) | 3 | 17 | a short lead-in and short levels before each step |
+| headroom | 2.95 | 7 | 21 | 2.95 | 7 | 21 | unchanged |
+| noise, ramp, loops, startup, supply | 5.3 together | 3 | 16 | 5.3 | 3 | 16 | unchanged |
+| stage | 0.67 | 7 | 5 | 0.67 | 7 | 5 | unchanged |
+| trim | 0.64 | 4 | 3 | 0.64 | 4 | 3 | unchanged |
+| block configurations (DRC, LVS, extraction, rows, faults) | 17.0 | 1 | 17 | 17.0 | 1 | 17 | unchanged in kind; channel 9.1, sign block 2.9 |
+| in all | | | 595 | | | TOTAL_AFTER | RATIO_AFTER of before |
+
+The phase figure before is from the old deck at ss_cold on the retuned channel (`signoff sim` by itself,
+1898 CPU-s); at tt beside other work it was stopped by its 60-minute limit after 1968 CPU-s. Each cut was
+judged at the corner of its rows' thinnest margin against the figures before (the clean-clone CI run at
+ae6b01f, or a run of the old deck where named) and kept only where every figure moved by less than a tenth
+of that margin:
+
+| cut | row, corner | before | after | a tenth of the margin |
+|---|---|---|---|---|
+| slope deck for the model | model_slope, tt | 0.650 % | 0.676 % | 0.24 % |
+| slope deck for slope_ibias | slope_ibias, tt, 8 and 12 uA | 171.22, 171.27 | 171.04, 171.00 | 0.9 (ss_cold's margin) |
+| slope deck for the crossings | slope_crossed, ss 1.9 V -20 C, ss 1.7 V 85 C | 177.02, 177.31 | 176.76, 177.02 | 1.3 |
+| function at 24 cycles | function, ff_hot | 0.156 dB | 0.1556 dB | 0.084 dB |
+| step levels | vmag_settle, vphs_settle, ss_cold | 36.8, 32.4 us | 36.82, 32.44 us | 1.3, 1.8 us |
+| offset at 80 ns | offset_db and trimmed_db, three runs at tt | 40 ns | within 0.0006 and 0.0009 dB | 0.0048 dB |
+| recovery, trapezoidal and 36 cycles after the drop | overload_recovery, ss_cold | 44.16 us (Gear, 48 cycles) | 43.95 us | 0.59 us |
+| magnitude at 26 cycles (not kept) | magnitude_ripple, ff_hot | 0.184 dB | 0.181 dB | 0.0016 dB |
