@@ -270,6 +270,16 @@ peaking near 1.12 MHz at about 2.8 times its 455 kHz value, so the input noise i
 10 MHz reads 26.5 uV rms at 100 points a decade (22.7 at 20 a decade), not the 12.6 uV of the plan, and the
 edge jitter at 100 uV is 10 to 15 degrees rms rather than 7. The band is estimated at 100 points a decade.
 
+**The 180 degree threshold rested on a rise against a fall.** Near 180 degrees A rises while B falls, so
+the threshold is where A's rising delay meets B's falling delay. Each comparator's output stage pulled up
+through a PMOS and down through one 5 uA NBS unit, so its two delays differed, most at slow and cold
+corners: sign_half_deg read -1.92 degrees at ss_cold and -2.92 at sf, 1.7 V, -20 C, and mismatch moved it
+by about 1.3 degrees, while the block's own row compared the two rising delays only. Fix: each comparator
+is a symmetric OTA, its pair's two diode loads copied to the output, one side up through a PMOS and the
+other down through an NMOS mirror, so the output slews at the same 5 uA both ways; the block's row takes
+the worse of A's rise against B's rise and against B's fall, and the thresholds have a deck of their own
+with rows over five mismatch samples at tt.
+
 ## Channel offset
 
 **Rectifier tails set the channel offset.** channel_offset read -1.51 to +1.64 dB 3-sigma in the sign-off run
@@ -426,6 +436,15 @@ benches (schematic):
    0.54, 2.29 and 1.45 degrees at tt, ss_cold and ff_hot, and -2.04 to +2.92 degrees over the 16 crossings
    on the schematic. Kept, and drawn: on the extracted channel it reads 1.19, 2.91 and 1.11 degrees
    (`.ci/run` at 023eacc). A third attempt was not needed.
+
+**phase_unequal at its limit.** The shift of the phase reading between A at 100 uV and at 100 mV read 2.94
+degrees at ss_cold in the CI run at ae6b01f and 2.98 at sf, 1.7 V, -20 C, against 3, and 100 fF on the stage 8
+lines, the top's wiring, moves it by about 0.05 degree. Stage 2 is linear at both 100 uV and 3 mV, so its
+feedforward capacitor acts on the 100 mV reading alone. Fix: stage 2's capacitor at 60 um (from 45), which
+brought that reading from +2.8 to +1.5 degrees at ss_cold, those of stages 3 to 8 at 15.6 um (from 15) to
+balance the two unequal readings, and the load capacitors trimmed (stage 1 108.17 um, stage 2 52.64 um,
+stage 8 29.39 um) so that each stage keeps its 3 MHz in the chain, with 100 fF on each stage 8 line in
+`whilog.spice`.
 
 **.noise after a transient saved nothing.** The magnitude bench's `save` list for the transient also
 applied to the .noise run that follows it, and ngspice refused the analysis. Fix: `save all` between them.
