@@ -44,6 +44,8 @@ CPSIGN psign 0 1p
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(phase) v(vphs) v(vphsn)
 * a 16-cycle lead-in and ten 34-cycle levels: 782.4 us
+* Keep the 10 ns step: at 20 ns the unequal reading moved by 0.15 degree at ss_cold and the
+* ripple by 0.03 degree at ff_hot.
 tran 10n $&tstop 0 10n
 set wr_singlescale
 set wr_vecnames
