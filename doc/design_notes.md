@@ -446,6 +446,18 @@ balance the two unequal readings, and the load capacitors trimmed (stage 1 108.1
 stage 8 29.39 um) so that each stage keeps its 3 MHz in the chain, with 100 fF on each stage 8 line in
 `whilog.spice`.
 
+**The phase deck's lead-in left a step on the input coupling.** A sine that starts at full amplitude away
+from its zero crossing leaves a step on the 80 us input coupling (9.85 mV at 80 degrees, 3.4 mV at 20), which
+moved the 100 uV reading at ss_cold from -1.83 to -2.94 degrees with 0.25 degree of drift between quarters.
+Fix: a 16-cycle lead-in eases both inputs in from zero. With the settling test at 0.05 degree, 24-cycle
+levels failed at ss_cold (0.249 degree at 40 degrees) and 32 left 0.043, so the levels last 34 cycles. A
+20 ns step moved the unequal reading by 0.15 degree at ss_cold and the ripple by 0.03 at ff_hot, more than
+a tenth of those rows' margins, so the deck keeps 10 ns.
+
+**The larger capacitors met stage 6's drop.** With the new feedforward sizes the channel script stopped on
+"no room for the drop of S6P", because the capacitor lanes moved over stage 6's drop window. Fix: the
+capacitor band starts at x = -3 um; the channel is 743.4 x 397.4 um (295,434 um^2, 3.5 % more).
+
 **.noise after a transient saved nothing.** The magnitude bench's `save` list for the transient also
 applied to the .noise run that follows it, and ngspice refused the analysis. Fix: `save all` between them.
 
