@@ -57,19 +57,23 @@ bench: extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; the pending list is printed first. The configurations run one after
-# another, each on every core, so that no more simulations run at once than there are cores: on 2 cores,
-# runs started side by side each got a fraction of a core and could pass their time limit. The whole IP
-# goes first, its longest benches first. Each run's report is printed at the end, and any run that fails
-# fails the check.
+# every configuration, whole; the pending list is printed first. No more simulations run at once than
+# there are cores: on 2 cores, runs started side by side each got a fraction of a core and could pass their
+# time limit. The whole IP goes first on every core, its longest benches first, then the crossings, then
+# the drawn blocks side by side on one core each, since their DRC runs on one thread. Each run's report is
+# printed at the end, and any run that fails fails the check.
+BLOCK_CONFIGS := $(BLOCKS:%=signoff/%.toml)
 check: test layout extracted model
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@mkdir -p build/check; status=0; \
-	for config in signoff/whilog.toml $(filter-out signoff/whilog.toml,$(CONFIGS)); do \
+	for config in signoff/whilog.toml $(filter-out signoff/whilog.toml $(BLOCK_CONFIGS),$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run -j $(JOBS) $$config > build/check/$$name.log 2>&1 || status=1; \
 	  echo "$$name: $$(tail -n 1 build/check/$$name.log)"; \
 	done; \
+	printf '%s\n' $(BLOCK_CONFIGS) | xargs -P $(JOBS) -I CONFIG sh -c \
+	  'name=$$(basename CONFIG .toml); signoff run -j 1 CONFIG > build/check/$$name.log 2>&1; \
+	   code=$$?; echo "$$name: $$(tail -n 1 build/check/$$name.log)"; exit $$code' || status=1; \
 	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
 	exit $$status
 

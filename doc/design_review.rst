@@ -262,15 +262,15 @@ column names the row or run that covers each case; its status (met, or open and 
        design notes. The model's comparison, the slope against IBIAS and the crossings' slope
        take a slope deck of six 12 dB levels; the offset run reads its slope from one side
        level at 80 ns; function, step, phase and sign levels no longer than settling needs.
-     - The table in the design notes (Sign-off cost); open: the whole is at about 60 % of its
+     - The table in the design notes (Sign-off cost); open: the whole is at 82 % of its
        CPU-minutes before, not 45 %
    * - S2
      - On 2 cores ``make check`` started every configuration at once, 16 to 18 simulations,
        so a run of a few CPU-minutes could pass its 30-minute limit.
      - serious
      - The configurations run one after another, each at ``-j nproc``.
-     - ``make check``; open: a clean-clone run under ``taskset -c 0,1`` needs about 180
-       minutes at the present cost, over the 110 allowed
+     - ``make check``; open: a clean-clone run under ``taskset -c 0,1`` would need about four
+       hours at the present cost, over the 110 minutes allowed
    * - S3
      - One deck for the phase and sign rows would not be shorter than two.
      - serious
@@ -308,9 +308,11 @@ column names the row or run that covers each case; its status (met, or open and 
      - phase_unequal read 2.94 degrees at ss_cold and 2.98 at sf, 1.7 V, -20 C, against 3, and
        any load on the stage 8 lines moves it.
      - serious
-     - Feedforward capacitors retuned (60 um across stage 2, 15.6 um across stages 3 to 8) with
-       the load capacitors trimmed to keep each stage at 3 MHz, and 100 fF on each stage 8 line.
-     - ``phase_unequal`` at every corner, the sf skew in the sweep record
+     - 100 fF on each stage 8 line in ``whilog.spice``, and the phase deck's lead-in eased from
+       zero. Retuned feedforward capacitors (60 um across stage 2, 15.6 um across stages 3 to 8)
+       gave 1.26 degrees of margin at every corner but took stage 2's gain to 9.747 dB at ff,
+       1.7 V, 85 C (limit 9.75), so they are not in; three attempts are in the design notes.
+     - ``phase_unequal`` at every corner; open: the margin at ss_cold is still about 0.2 degree
    * - H3
      - After A drops from 100 mV to 100 uV, channel A's comparator edges stayed irregular for
        about 12 us in a mismatch sample, and a sign bit read 10 us into the next level was wrong.

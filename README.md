@@ -56,16 +56,13 @@ block's own configuration in the clean-clone CI run at ae6b01f.
 
 ## Results
 
-Since the run below, the feedforward capacitors of the channel were retuned for the phase reading's shift
-with amplitude, the sign block's comparators were given matched rising and falling delays, each stage 8 line
-carries a 100 fF wiring estimate, and the benches were shortened; the overload recovery and the sign
-thresholds over mismatch have rows of their own. A clean-clone `.ci/run` of that commit (7bac70e) on this
-machine's 8 cores was stopped with the session, part way through the whole IP's rows; the rows it had read
-were all met: ratio range 60 dB, slope 170.9, 168.4 and 174.7 mV/decade, ripple 0.115, 0.078 and 0.179 dB,
-input noise 11.7, 10.8 and 12.8 nV/rtHz at tt, ss_cold and ff_hot, the untrimmed offset over 19 samples
--0.446 to +0.466 dB and the trimmed offset -0.055 to +0.060 dB (3 sigma). The tables below are still from
-the earlier run, and the figures that the new rows and blocks gave in their own runs are in
-`doc/design_review.rst` and `doc/design_notes.md`.
+Since the run below, the sign block's comparators were given matched rising and falling delays, each stage 8
+line carries a 100 fF wiring estimate, and the benches were shortened; the overload recovery and the sign
+thresholds over mismatch have rows of their own. No clean-clone run of this commit has ended: one of a commit
+with retuned feedforward capacitors (7bac70e) was stopped part way through the whole IP's rows, and those
+capacitors were then taken out again (see the design notes). The tables below are still from the earlier
+run; the figures of the new rows and blocks from their own runs are in `doc/design_review.rst` and
+`doc/design_notes.md`.
 
 The figures are from `.ci/run` in a fresh clone of commit ae6b01f on this machine's 8 cores with nothing
 else running (46 minutes wall, 324 CPU-minutes), where every block was simulated as extracted from its layout with fingers and

@@ -439,12 +439,29 @@ benches (schematic):
 
 **phase_unequal at its limit.** The shift of the phase reading between A at 100 uV and at 100 mV read 2.94
 degrees at ss_cold in the CI run at ae6b01f and 2.98 at sf, 1.7 V, -20 C, against 3, and 100 fF on the stage 8
-lines, the top's wiring, moves it by about 0.05 degree. Stage 2 is linear at both 100 uV and 3 mV, so its
-feedforward capacitor acts on the 100 mV reading alone. Fix: stage 2's capacitor at 60 um (from 45), which
-brought that reading from +2.8 to +1.5 degrees at ss_cold, those of stages 3 to 8 at 15.6 um (from 15) to
-balance the two unequal readings, and the load capacitors trimmed (stage 1 108.17 um, stage 2 52.64 um,
-stage 8 29.39 um) so that each stage keeps its 3 MHz in the chain, with 100 fF on each stage 8 line in
-`whilog.spice`.
+lines, the top's wiring, moves it by about 0.03 degree. At ss_cold the limited edges of stages 2 to 4 run 0.5
+to 1 degree ahead of linear ones (0 to 0.2 at ff_hot), and the 50 kHz coupling before stage 3 corrects by
+1/RC of a res_xhigh_po, about 31 kHz effective at ss_cold and 59 kHz at ff_hot, so raising that corner would
+push ff_hot's 100 mV reading towards -3 degrees. Stage 2 is linear at both 100 uV and 3 mV, so its
+feedforward capacitor acts on the 100 mV reading alone. Three attempts on a short deck of the three 80 degree
+levels (readings at 100 uV / 100 mV, degrees, extracted channel with the 100 fF loads):
+
+| attempt | tt | ss_cold | ff_hot | sf |
+|---|---|---|---|---|
+| as built | -0.34 / +1.06 | -1.83 / +2.79 | +1.29 / -0.75 | -1.74 / +2.82 |
+| 1: stages 3 to 8 at 18 um | | +0.27 / +1.90 | +2.62 / -1.76 | |
+| 2: stages 3 to 8 at 15.6 um, stage 2 at 55 um | | -1.46 / +1.93 | +1.52 / -1.29 | |
+| 3: stages 3 to 8 at 15.6 um, stage 2 at 60 um | -0.03 / +0.03 | -1.45 / +1.51 | +1.54 / -1.47 | -1.37 / +1.55 |
+
+Attempt 3, with the load capacitors trimmed to keep each stage at 3 MHz (stage 1 108.17 um, stage 2 52.64 um,
+stages 3 to 7 33.29 um, stage 8 29.39 um), read phase_unequal 0.39, 1.71 and 1.44 degrees in the whole
+phase bench at tt, ss_cold and ff_hot (and 1.74 at sf), with every phase row and the stage rows at the
+three corners met. It was drawn (the capacitor band moved to x = -3 um, 743.4 x 397.4 um) and passed the
+channel's sign-off. But the stage bench at the crossings read stage 2's gain at 9.7467 dB at ff, 1.7 V,
+85 C, res and cap high, under the 9.75 dB of stage2_gain_crossed: the larger capacitor across stage 2 costs
+its gain at 455 kHz where stage 2 was already lowest. So the channel stays as built, with phase_unequal's
+thin margin at ss_cold, and the next change must give stage 2 back about 0.01 dB there (a little more pair
+width, or a smaller load capacitor) before attempt 3's sizes can stand.
 
 **The phase deck's lead-in left a step on the input coupling.** A sine that starts at full amplitude away
 from its zero crossing leaves a step on the 80 us input coupling (9.85 mV at 80 degrees, 3.4 mV at 20), which
@@ -453,10 +470,6 @@ Fix: a 16-cycle lead-in eases both inputs in from zero. With the settling test a
 levels failed at ss_cold (0.249 degree at 40 degrees) and 32 left 0.043, so the levels last 34 cycles. A
 20 ns step moved the unequal reading by 0.15 degree at ss_cold and the ripple by 0.03 at ff_hot, more than
 a tenth of those rows' margins, so the deck keeps 10 ns.
-
-**The larger capacitors met stage 6's drop.** With the new feedforward sizes the channel script stopped on
-"no room for the drop of S6P", because the capacitor lanes moved over stage 6's drop window. Fix: the
-capacitor band starts at x = -3 um; the channel is 743.4 x 397.4 um (295,434 um^2, 3.5 % more).
 
 **.noise after a transient saved nothing.** The magnitude bench's `save` list for the transient also
 applied to the .noise run that follows it, and ngspice refused the analysis. Fix: `save all` between them.
@@ -583,26 +596,35 @@ the same way unless the column says otherwise; CPU time on this machine moves by
 
 | bench | before, CPU-min a run | runs | before, CPU-min | after, CPU-min a run | runs | after, CPU-min | what changed |
 |---|---|---|---|---|---|---|---|
-| phase | 31.7 (ss_cold) | 3 | 95 | PHASE_AFTER | 3 | PHASE_TOTAL | 20 ns, a 16-cycle lead-in and 34-cycle levels instead of 40 |
-| sign | 23.9 | 3 | 72 | SIGN_AFTER | 3 | SIGN_TOTAL | 20 ns, ramps moved out, four unread units after the 60 dB drop |
-| sign_threshold | | 0 | 0 | 7 (about) | 8 | 56 | new: the two slow ramps, three corners and five samples |
+| phase | 31.7 (ss_cold) | 3 | 95 | 29.0 (in CI) | 3 | 87 | a 16-cycle lead-in eased from zero and 34-cycle levels instead of 40; 10 ns kept |
+| sign | 23.9 | 3 | 72 | 16.0 | 3 | 48 | 20 ns, ramps moved out, four unread units after the 60 dB drop |
+| sign_threshold | | 0 | 0 | 7.5 | 8 | 60 | new: the two slow ramps, three corners and five samples |
 | recovery | | 0 | 0 | 3.8 (ss_cold) | 8 | 30 | new: the 60 dB drop, three corners and five samples |
 | offset | 5.65 | 21 | 119 | 2.45 | 21 | 51 | one side level, levels of 8, 16, 34 and 32 cycles, 80 ns |
 | model | 8.60 | 12 | 103 | 4.70 | 4 | 19 | the slope deck for its transistor levels; no longer rerun at 8 and 12 uA (its fault ran three times) |
 | slope | | 0 | 0 | 4.35 | 6 | 26 | new: six 12 dB levels at 8 and 12 uA for slope_ibias |
 | magnitude | 14.4 | 3 | 43 | 14.4 | 3 | 43 | unchanged: 26 cycles moved the ripple too far |
 | magnitude, crossed | 13.2 | 2 | 26 | 5.2 (slope deck) | 2 | 10 | slope_crossed reads the slope deck |
-| function | 10.2 | 5 | 51 | 6.4 (ff_hot) | 5 | 32 | 24-cycle levels instead of 32 |
+| function | 10.2 | 5 | 51 | 6.8 (in CI) | 5 | 34 | 24-cycle levels instead of 32 |
 | step | 7.0 | 3 | 21 | 5.7 (ss_cold) | 3 | 17 | a short lead-in and short levels before each step |
 | headroom | 2.95 | 7 | 21 | 2.95 | 7 | 21 | unchanged |
 | noise, ramp, loops, startup, supply | 5.3 together | 3 | 16 | 5.3 | 3 | 16 | unchanged |
 | stage | 0.67 | 7 | 5 | 0.67 | 7 | 5 | unchanged |
 | trim | 0.64 | 4 | 3 | 0.64 | 4 | 3 | unchanged |
 | block configurations (DRC, LVS, extraction, rows, faults) | 17.0 | 1 | 17 | 17.0 | 1 | 17 | unchanged in kind; channel 9.1, sign block 2.9 |
-| in all | | | 595 | | | TOTAL_AFTER | RATIO_AFTER of before |
+| in all | | | 592 | | | 487 | 82 % of before |
 
-The phase figure before is from the old deck at ss_cold on the retuned channel (`signoff sim` by itself,
-1898 CPU-s); at tt beside other work it was stopped by its 60-minute limit after 1968 CPU-s. Each cut was
+The phase figure before is from the old deck at ss_cold on the channel of the third phase_unequal attempt
+below (1898 CPU-s); at tt beside other work it was stopped by its 60-minute limit after 1968 CPU-s. "In CI"
+marks a run's CPU time read from the clean-clone run of 7bac70e, which was stopped before its end; the sign
+figure is the 20 ns deck's 879 CPU-s at tt before its three unread units were added, scaled by its length.
+
+The whole comes to 82 % of its cost before, not the 45 % that a 2-core machine needs: the phase deck keeps
+its 10 ns step (20 ns moved the unequal reading by more than a tenth of its margin), the magnitude deck its
+32 cycles, and the new rows on the sign thresholds over mismatch and on the overload recovery add 90
+CPU-minutes. At 487 CPU-minutes a 2-core run would take about four hours, and an 8-core run an estimated 80 to
+100 minutes. What is left to cut: the phase deck (29 CPU-minutes a corner), the threshold deck (7.5 a run, eight
+runs), and the 21 offset runs. Each cut was
 judged at the corner of its rows' thinnest margin against the figures before (the clean-clone CI run at
 ae6b01f, or a run of the old deck where named) and kept only where every figure moved by less than a tenth
 of that margin:
