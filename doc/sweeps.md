@@ -68,3 +68,19 @@ state of the next commit), extracted channel with the other blocks as schematics
 Both rows are met. Against its 27 C reading the trimmed offset moves by -0.01 to -0.04 dB at -20 C and
 by +0.02 to +0.06 dB at 85 C, with the same sign in every sample, codes -1 to +7.
 
+
+## Sign thresholds at the skews
+
+The sign block's thresholds at the sf and fs skews, run once outside CI on the threshold deck
+(`signoff sim signoff/sweeps/sign_skews.toml sign_threshold`, every block extracted, the symmetric
+comparators and without the 100 fF on the stage 8 lines), beside the same deck at tt with its five mismatch
+samples. The rows allow +/-3 degrees; the plan aims at +/-1.5 with mismatch.
+
+| run | zero_deg, degrees | half_deg, degrees |
+|---|---|---|
+| sf, 1.7 V, -20 C, res and cap high | +0.246 | -0.253 |
+| fs, 1.9 V, 85 C, res and cap low | +0.215 | -0.618 |
+| tt | +0.230 | -0.269 |
+| tt, five mismatch samples | -0.10 to +0.90 | -0.93 to +0.73 |
+
+Before the comparators were made symmetric, sign_half_deg read -2.92 degrees at sf and -1.92 at ss_cold.
