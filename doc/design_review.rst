@@ -262,7 +262,7 @@ column names the row or run that covers each case; its status (met, or open and 
        design notes. The model's comparison, the slope against IBIAS and the crossings' slope
        take a slope deck of six 12 dB levels; the offset run reads its slope from one side
        level at 80 ns; function, step, phase and sign levels no longer than settling needs.
-     - The table in the design notes (Sign-off cost); open: the whole is at 82 % of its
+     - The table in the design notes (Sign-off cost); open: the whole is at 84 % of its
        CPU-minutes before, not 45 %
    * - S2
      - On 2 cores ``make check`` started every configuration at once, 16 to 18 simulations,

@@ -597,7 +597,7 @@ the same way unless the column says otherwise; CPU time on this machine moves by
 | bench | before, CPU-min a run | runs | before, CPU-min | after, CPU-min a run | runs | after, CPU-min | what changed |
 |---|---|---|---|---|---|---|---|
 | phase | 31.7 (ss_cold) | 3 | 95 | 29.0 (in CI) | 3 | 87 | a 16-cycle lead-in eased from zero and 34-cycle levels instead of 40; 10 ns kept |
-| sign | 23.9 | 3 | 72 | 16.0 | 3 | 48 | 20 ns, ramps moved out, four unread units after the 60 dB drop |
+| sign | 23.9 | 3 | 72 | 18.6 (ss_cold) | 3 | 56 | 20 ns, ramps moved out, four unread units after the 60 dB drop |
 | sign_threshold | | 0 | 0 | 7.5 | 8 | 60 | new: the two slow ramps, three corners and five samples |
 | recovery | | 0 | 0 | 3.8 (ss_cold) | 8 | 30 | new: the 60 dB drop, three corners and five samples |
 | offset | 5.65 | 21 | 119 | 2.45 | 21 | 51 | one side level, levels of 8, 16, 34 and 32 cycles, 80 ns |
@@ -612,17 +612,17 @@ the same way unless the column says otherwise; CPU time on this machine moves by
 | stage | 0.67 | 7 | 5 | 0.67 | 7 | 5 | unchanged |
 | trim | 0.64 | 4 | 3 | 0.64 | 4 | 3 | unchanged |
 | block configurations (DRC, LVS, extraction, rows, faults) | 17.0 | 1 | 17 | 17.0 | 1 | 17 | unchanged in kind; channel 9.1, sign block 2.9 |
-| in all | | | 592 | | | 487 | 82 % of before |
+| in all | | | 592 | | | 495 | 84 % of before |
 
 The phase figure before is from the old deck at ss_cold on the channel of the third phase_unequal attempt
 below (1898 CPU-s); at tt beside other work it was stopped by its 60-minute limit after 1968 CPU-s. "In CI"
 marks a run's CPU time read from the clean-clone run of 7bac70e, which was stopped before its end; the sign
-figure is the 20 ns deck's 879 CPU-s at tt before its three unread units were added, scaled by its length.
+figure is this commit's deck at ss_cold with its .noise (1114 CPU-s, every row met).
 
-The whole comes to 82 % of its cost before, not the 45 % that a 2-core machine needs: the phase deck keeps
+The whole comes to 84 % of its cost before, not the 45 % that a 2-core machine needs: the phase deck keeps
 its 10 ns step (20 ns moved the unequal reading by more than a tenth of its margin), the magnitude deck its
 32 cycles, and the new rows on the sign thresholds over mismatch and on the overload recovery add 90
-CPU-minutes. At 487 CPU-minutes a 2-core run would take about four hours, and an 8-core run an estimated 80 to
+CPU-minutes. At 495 CPU-minutes a 2-core run would take about four hours, and an 8-core run an estimated 80 to
 100 minutes. What is left to cut: the phase deck (29 CPU-minutes a corner), the threshold deck (7.5 a run, eight
 runs), and the 21 offset runs. Each cut was
 judged at the corner of its rows' thinnest margin against the figures before (the clean-clone CI run at
