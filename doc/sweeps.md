@@ -81,6 +81,8 @@ samples. The rows allow +/-3 degrees; the plan aims at +/-1.5 with mismatch.
 | sf, 1.7 V, -20 C, res and cap high | +0.246 | -0.253 |
 | fs, 1.9 V, 85 C, res and cap low | +0.215 | -0.618 |
 | tt | +0.230 | -0.269 |
-| tt, five mismatch samples | -0.10 to +0.90 | -0.93 to +0.73 |
+| tt, five mismatch samples | -0.10 to +0.90 | -2.27 to -0.27 |
 
 Before the comparators were made symmetric, sign_half_deg read -2.92 degrees at sf and -1.92 at ss_cold.
+
+With mismatch the 180 degree threshold misses the +/-1.5 degree aim (-2.27 degrees in sample 3): the small output mirrors of the comparators match to about 19 % sigma. Longer mirrors (PMOS 2/1.5, NMOS 0.5/2) read -0.93 to +0.73 degrees in a trial that is not in this commit.
