@@ -301,8 +301,10 @@ column names the row or run that covers each case; its status (met, or open and 
      - serious
      - Comparators with matched rising and falling delays; the block's own row takes the worse
        of A's rise against B's rise and against B's fall. The thresholds have a deck of their
-       own with rows over five mismatch samples at typical.
-     - ``sign_delay_match`` (``signoff/phase_sign.toml``), ``sign_zero_deg``,
+       own with rows over five mismatch samples at typical. With mismatch the 180 degree
+       threshold reads -2.27 to -0.27 degrees, inside the row but outside the +/-1.5 aim,
+       because the small output mirrors match to about 19 % sigma.
+     - Open for the aim: ``sign_delay_match`` (``signoff/phase_sign.toml``), ``sign_zero_deg``,
        ``sign_half_deg`` and their ``_mismatch`` rows, the sf and fs skews in the sweep record
    * - H2
      - phase_unequal read 2.94 degrees at ss_cold and 2.98 at sf, 1.7 V, -20 C, against 3, and
