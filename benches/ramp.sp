@@ -18,6 +18,11 @@ XDUT inap inan inbp inbn vmag vphs vphsn vmid psign 0 0 0 0 0 0 ibias vdd 0 whil
 XLOAD vmag vphs vphsn vmid 0 adc_load
 CPSIGN psign 0 1p
 
+* Gear integration: with the trapezoidal rule the run at ss_cold stopped at 0.55 ms (VDD near 0.93 V) on
+* "timestep too small" at the bias cell's replica source, where the references turn on; Gear and 1 us
+* steps each read 1.2355 mA there.
+.options method=gear
+
 .control
 set num_threads=1
 save i(vdd) v(vdd)

@@ -3,9 +3,11 @@
 .include adc_load.spice
 .include stimulus.spice
 
-* Six levels of 18 cycles: the model's comparison and the slope against IBIAS need the slope, not
-* the conformance of every 6 dB level, and 12 dB steps settle within the level's last quarter.
-.param cycles=18
+* Six levels of 20 cycles: the model's comparison and the slope against IBIAS need the slope, not
+* the conformance of every 6 dB level, and 12 dB steps settle within the level's last quarter. At 18
+* cycles the halves of the last quarter still differed by 0.053 dB at ss_cold (the VMAG filter's time
+* constant is about 6 us there).
+.param cycles=20
 .param stepdb=12
 .param levels=6
 
@@ -26,7 +28,7 @@ CPSIGN psign 0 1p
 .control
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(vmag) v(vmid)
-* six levels and the lead-in, 276.9 us at 18 cycles each
+* six levels and the lead-in, 307.7 us at 20 cycles each
 tran 20n $&tstop 0 40n
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ from measure.waves import MeasureError, line_fit, load, main_guard, window_mean
 
 REFERENCE = 3e-3
 WINDOW = (1e-4, 0.1)
-# The levels last 18 cycles, so their third quarter may still be settling; the check compares the two
+# The levels last 20 cycles, so their third quarter may still be settling; the check compares the two
 # halves of the last quarter (2 cycles each) instead. What is left is about the same at every level
 # after a step and does not move the slope.
 SETTLED_DB = 0.05

@@ -4,7 +4,7 @@ import pytest
 from measure import slope
 from measure.waves import MeasureError
 
-LEVEL = 18 / 455e3
+LEVEL = 20 / 455e3
 
 
 def test_transistor_slope_over_the_window_only():
@@ -41,7 +41,7 @@ def test_settled_halves_refuses_a_slow_output():
 
 
 def write_levels(path, slope_v_dec, levels=6, points=100):
-    """A settled slope bench output: six 12 dB levels of 18 cycles with a lead-in."""
+    """A settled slope bench output: six 12 dB levels of 20 cycles with a lead-in."""
     time = np.arange(0, (levels + 1) * LEVEL, LEVEL / points)
     step = np.floor(time / LEVEL + 1e-9) - 1
     ampa = 1e-4 * 10 ** (12 * np.clip(step, 0, levels - 1) / 20)
