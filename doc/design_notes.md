@@ -585,6 +585,40 @@ went from 6 to 7 LSB and its trimmed offset from -0.024 to +0.029 dB: a code nea
 way, and the trimmed spread stays that of the quantisation. This was taken, as the plan's review allowed for
 the one-sided slope (0.007 dB of sigma added).
 
+**The supply ramp stopped at ss_cold.** The clean-clone CI run of c1e6441 lost supply_ramp at ss_cold: on the
+trapezoidal rule ngspice stopped at 0.55 ms, with VDD near 0.93 V, on "timestep too small" at the bias cell's
+replica source, where the references turn on. Gear and a 1 us bound each got through and read the same peak
+(1.2355 mA). Fix: Gear in the ramp deck; tt and ff_hot then read 1.510 and 1.913 mA (`signoff sim` of each
+corner at 4495747).
+
+**18-cycle slope levels at ss_cold.** The same CI run lost the model's rows at ss_cold: the halves of the last
+quarter of the slope deck's 400 uV level differed by 0.053 dB against the check's 0.05. Every level there
+still moved by about 0.05 dB between those halves, because VMAG's filter settles with a time constant of about
+6 us at ss_cold. Fix: 20 cycles a level; model_slope at ss_cold then read 0.215 % and model_own_slope
+168.5 mV/decade (`signoff sim ... model --corner ss_cold` at 4495747).
+
+**Device bypass read the wrong level.** ngspice's `bypass=1`, which skips a device's evaluation while its
+voltages stay put, halved a 40 us lead-in's transient time. On the whole offset deck it saved only 11 % of the
+CPU time (2932 against 3281 CPU-s for the 21 runs at tt), and its nominal run's side level drifted by 3 dB
+between its last two quarters, so the measurement refused it. Fix: none; bypass stays off.
+
+**Merged unit stacks were refused.** The trim DAC's 31 unit stacks of four l = 20 devices are 124 of the whole
+IP's 427 transistors, and a 40 us lead-in without the DAC spent 30 % less time loading the matrix. Merging the
+parallel stacks of each bit into one stack of wider devices is exact in a nominal run and keeps the kit's
+mismatch spread, which scales with one over the root of W times L. `signoff` refuses such a netlist as no
+extraction of the cell (30 transistors in the layout against 134 in the schematic). Fix: none; the DAC stays as
+extracted.
+
+**Where a whole-IP transient spends its time.** `rusage` on the offset deck's 40 us lead-in at tt: 1057
+timepoints (220 rejected) and 5234 Newton iterations, 2643 equations, and 25.1 of the 32.5 s of transient time in
+loading the matrix, against 3.2 s factoring and solving it. Without the sign block the same run needed 3704
+iterations (29 % fewer) on 989 timepoints: its comparators' and flip-flop's fast edges cost extra Newton
+iterations in every bench, not only the sign decks. Gear instead of the trapezoidal rule doubled the
+timepoints (2227) and the time; trtol = 14 instead of 7 took 29 % of the timepoints and 19 % of the time away; it loosens the step control
+and was not tried on the rows' figures.
+The step count is the chain's own: the limited stages' edges set about 50 timepoints a cycle whatever the
+bound.
+
 ## Sign-off cost
 
 The sign-off's cost is nearly all transient time on the whole IP, and on a 2-core machine a `.ci/run` must
