@@ -18,9 +18,9 @@ VCMS CMS 0 {vdd-0.7}
 VDIFF DIFF CMS 0
 EDIFFN DIFFN CMS DIFF CMS -1
 XCLIP1 DIFF DIFFN K1P K1N NBS VDD VSS lim_stage pair_w=400 pair_nf=20 tails=40
-+ load_w=5.73 load_l=25.54 cm_w=2.85 cm_l=22.87 cap_w=100 cap_l=100
-XCLIP2 DIFF DIFFN K2P K2N NBS VDD VSS lim_stage pair_w=190 pair_nf=12 tails=18
-+ load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=57.5 cap_l=57.5
++ load_w=5.73 load_l=25.54 cm_w=2.85 cm_l=22.87 cap_w=108.17 cap_l=108.17
+XCLIP2 DIFF DIFFN K2P K2N NBS VDD VSS lim_stage pair_w=204 pair_nf=12 tails=18
++ load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=52.64 cap_l=52.64
 XCLIP3 DIFF DIFFN K3P K3N NBS VDD VSS lim_stage
 
 * rectifier law: one rectifier on its own DC drive at VCM, its output held at the chain's sum node
@@ -39,13 +39,13 @@ XF1 SINP SINN F1P F1N NBS VDD VSS lim_stage
 XF1R F1P F1N F1SUM NBR VDD VSS rectifier
 VF1SUM F1SUM 0 {vsum_rest}
 XF2 F1P F1N F2P F2N NBS VDD VSS lim_stage
-XFF2P F1P F2P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF2N F1N F2N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XFF2P F1P F2P sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF2N F1N F2N sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XF2R F2P F2N F2SUM NBR VDD VSS rectifier
 VF2SUM F2SUM 0 {vsum_rest}
 XF3 F2P F2N F3P F3N NBS VDD VSS lim_stage
-XFF3P F2P F3P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF3N F2N F3N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XFF3P F2P F3P sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF3N F2N F3N sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * subtractor with the ADC load; IA and IB are sunk as the channels' cascodes sink them
 XSUB IA IB VMAG VMID NBR VDD VSS subtractor

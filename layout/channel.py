@@ -7,20 +7,23 @@ import devices
 
 # device sizes, as in netlist/*.spice (um)
 STAGES = [
-    dict(pair_w=400, pair_l=1, pair_nf=20, tails=40, load=(5.73, 25.54), cm=(2.85, 22.87), cap=100),
-    dict(pair_w=190, pair_l=1, pair_nf=12, tails=18, load=(2.85, 28.29), cm=(1.41, 25.32), cap=57.5),
+    dict(pair_w=400, pair_l=1, pair_nf=20, tails=40, load=(5.73, 25.54), cm=(2.85, 22.87), cap=108.17),
+    dict(pair_w=204, pair_l=1, pair_nf=12, tails=18, load=(2.85, 28.29), cm=(1.41, 25.32), cap=52.64),
 ] + [dict(pair_w=60, pair_l=1, pair_nf=4, tails=6, load=(1.41, 42.75), cm=(0.69, 37.76), cap=cap)
-     for cap in (33.5, 33.5, 33.5, 33.5, 33.5, 29.5)]
+     for cap in (33.29, 33.29, 33.29, 33.29, 33.29, 29.39)]
 STAGE_TAIL_W, STAGE_TAIL_L = 6, 2
 RECT_BIG_W, RECT_BIG_NF, RECT_SMALL_W, RECT_SMALL_NF, RECT_L = 189, 7, 27, 1, 2
 RECT_TAIL_W, RECT_TAIL_L, RECT_TAIL_UNITS = 18, 6, 2
 COUPLE_CAP, COUPLE_RES_W, COUPLE_RES_L, INPUT_RES_L, STAGE3_RES_L = 99.85, 0.35, 135.6, 542, 21.52
-FEEDFORWARD_CAP = [45] + [15] * 6   # across stages 2 to 8
+FEEDFORWARD_CAP = [60] + [15.6] * 6   # across stages 2 to 8
 CASCODE_W, CASCODE_L, CASCODE_NF = 36, 0.5, 2
 
 # geometry in nm
 BUS, SUPPLY, GAP = 600, 2000, 500
 LANE, LANE_PITCH = 600, 1500   # met3 lanes from the capacitors
+# The capacitor band starts under the input tracks, so that every output's drop finds a gap between
+# the stacks' lanes with the larger stage 1 and feedforward capacitors.
+BAND_X = -3000
 WIDTH = {"VSS_BOT": SUPPLY, "VDD_R": SUPPLY, "VSS_MID": SUPPLY, "VDD_TOP": SUPPLY, "SUM": 1000}
 
 begin("channel")
@@ -241,7 +244,7 @@ STACKS += [FEEDFORWARD[:7], FEEDFORWARD[7:]]
 def capacitor_band():
     """Each plate leaves on a met3 lane to the right of its stack. A higher capacitor's lanes lie further
     out, so that no lane crosses another's tab."""
-    caps, lanes, x = [], [], 2000
+    caps, lanes, x = [], [], BAND_X
     for stack in STACKS:
         lane_x = x + max(nm(side) for side, _, _ in stack) + 300 + 2500
         y = 0

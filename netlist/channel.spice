@@ -11,9 +11,9 @@ XC0 INP INN IN0P IN0N VCM VSS ac_couple res_l=542
 * stages 1 and 2, scaled for noise: 200 uA with W=400 L=1 (0.24 mV sigma), then 90 uA
 * with R_L of 3.4 kOhm so that stage 2 adds little to the input noise
 XS1 IN0P IN0N S1P S1N NBS VDD VSS lim_stage pair_w=400 pair_nf=20 tails=40
-+ load_w=5.73 load_l=25.54 cm_w=2.85 cm_l=22.87 cap_w=100 cap_l=100
-XS2 S1P S1N S2P S2N NBS VDD VSS lim_stage pair_w=190 pair_nf=12 tails=18
-+ load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=57.5 cap_l=57.5
++ load_w=5.73 load_l=25.54 cm_w=2.85 cm_l=22.87 cap_w=108.17 cap_l=108.17
+XS2 S1P S1N S2P S2N NBS VDD VSS lim_stage pair_w=204 pair_nf=12 tails=18
++ load_w=2.85 load_l=28.29 cm_w=1.41 cm_l=25.32 cap_w=52.64 cap_l=52.64
 
 * stages 3 to 8, coupled before 3, 5 and 7
 * The coupling before stage 3 has its corner at 50 kHz (160 kOhm). It leads a small sine by about
@@ -27,7 +27,7 @@ XS5 C5P C5N S5P S5N NBS VDD VSS lim_stage
 XS6 S5P S5N S6P S6N NBS VDD VSS lim_stage
 XC7 S6P S6N C7P C7N VCM VSS ac_couple
 XS7 C7P C7N S7P S7N NBS VDD VSS lim_stage
-XS8 S7P S7N OUTP OUTN NBS VDD VSS lim_stage cap_w=29.5 cap_l=29.5
+XS8 S7P S7N OUTP OUTN NBS VDD VSS lim_stage cap_w=29.39 cap_l=29.39
 
 * feedforward capacitors, input to output of stages 2 to 8
 * A limited stage passes an edge sooner than its pole delays a small sine, so the phase reading
@@ -37,20 +37,25 @@ XS8 S7P S7N OUTP OUTN NBS VDD VSS lim_stage cap_w=29.5 cap_l=29.5
 * capacitor loads each edge, which slows the limited edges back. Both are MIM against the same
 * load resistor, so the correction follows the corners. Stage 1 has none, because its negative
 * share would sit on the input coupling.
-XFF2P S1P S2P sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XFF2N S1N S2N sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XFF3P C3P S3P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF3N C3N S3N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF4P S3P S4P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF4N S3N S4N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF5P C5P S5P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF5N C5N S5N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF6P S5P S6P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF6N S5N S6N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF7P C7P S7P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF7N C7N S7N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF8P S7P OUTP sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XFF8N S7N OUTN sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* Stage 2's capacitor is sized on the reading with A at 100 mV alone, because stage 2 is linear
+* at 100 uV and at 3 mV: 60 um brings that reading from +2.8 to +1.5 degrees at ss_cold. The
+* later ones, 15.6 um, set the balance of the two unequal readings. Each load capacitor gives
+* back 3/4 of the change on its node (1/3 on OUTP, OUTN, which has no next stage), and stage 1's
+* takes 1.08 times the added area of stage 2's, so that each stage keeps its 3 MHz in the chain.
+XFF2P S1P S2P sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XFF2N S1N S2N sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XFF3P C3P S3P sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF3N C3N S3N sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF4P S3P S4P sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF4N S3N S4N sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF5P C5P S5P sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF5N C5N S5N sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF6P S5P S6P sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF6N S5N S6N sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF7P C7P S7P sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF7N C7N S7N sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF8P S7P OUTP sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XFF8N S7N OUTN sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * taps: the input, the odd stage outputs, and the far sides of the couplings
 XR0 IN0P IN0N SUM NBR VDD VSS rectifier

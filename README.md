@@ -45,7 +45,7 @@ block's own configuration in the clean-clone CI run at ae6b01f.
 
 | block | area, um^2 | matching as drawn | layout |
 |---|---|---|---|
-| channel (two) | 285,450 | stage pairs in common centroid with dummies, each rectifier's devices and tail units interleaved, MIMs in a band above | [picture](doc/channel_layout.png) |
+| channel (two) | 295,430 | stage pairs in common centroid with dummies, each rectifier's devices and tail units interleaved, MIMs in a band above | [picture](doc/channel_layout.png) |
 | subtractor | 168,122 | mirror mains ABBA in one row, cascodes ABBAABBA, dummies at the ends, C_X as a stacked MIM array with X on met4 between VSS on met3 and met5 | [picture](doc/subtractor_layout.png) |
 | bias | 134,886 | the 1 : 4 pair with the unit in the centre, eight PNPs around a dummy, the gate_p and veb_p mirrors in mirrored rows | [picture](doc/bias_layout.png) |
 | phase_xor | 57,390 | quad with common centroids, lower pair and loads interleaved, the couplings mirror images | [picture](doc/phase_xor_layout.png) |

@@ -196,13 +196,13 @@ clean-clone CI run at ae6b01f.
 
 | block | area, um^2 |
 |---|---|
-| channel, two of them | 2 x 285,450 |
+| channel, two of them | 2 x 295,430 |
 | subtractor | 168,122 |
 | bias | 134,886 |
 | phase_xor | 57,390 |
 | trim_dac | 19,908 |
 | phase_sign | 12,259 |
-| sum of the blocks | 963,465 |
+| sum of the blocks | 983,425 |
 
 The drawn channel (one of two):
 

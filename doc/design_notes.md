@@ -459,9 +459,16 @@ phase bench at tt, ss_cold and ff_hot (and 1.74 at sf), with every phase row and
 three corners met. It was drawn (the capacitor band moved to x = -3 um, 743.4 x 397.4 um) and passed the
 channel's sign-off. But the stage bench at the crossings read stage 2's gain at 9.7467 dB at ff, 1.7 V,
 85 C, res and cap high, under the 9.75 dB of stage2_gain_crossed: the larger capacitor across stage 2 costs
-its gain at 455 kHz where stage 2 was already lowest. So the channel stays as built, with phase_unequal's
-thin margin at ss_cold, and the next change must give stage 2 back about 0.01 dB there (a little more pair
-width, or a smaller load capacitor) before attempt 3's sizes can stand.
+its gain at 455 kHz where stage 2 was already lowest (a deck of stage 2 copies read 9.771 dB with the old
+45 um capacitor and 9.750 with 60 um). Fix: attempt 3 with stage 2's pair at 204 um instead of 190 um (12
+fingers of 17 um), which adds about 0.048 dB there and leaves the clip, which is the tail current times R_L.
+A smaller load capacitor would also have done it, but it moves stage 2's linear delay, which the reading
+depends on. Stage 2 then read 9.795 dB at that crossing and every stage row held at the 16 crossings
+(`signoff sim signoff/sweeps/crossings.toml stage`, schematic), and the whole phase bench on the extracted
+channel read phase_unequal -0.41, -1.73 and -1.31 degrees at tt, ss_cold and ff_hot, and +1.72 at sf, 1.7 V,
+-20 C (`signoff sim ... phase` at each corner). Stage 1 comes within 0.03 dB of its 10.25 dB maximum at ss,
+1.9 V, -20 C, res and cap high (10.222 dB), a crossing outside the crossed configuration; its load capacitor
+barely moves it (10.203 at 112 um).
 
 **The phase deck's lead-in left a step on the input coupling.** A sine that starts at full amplitude away
 from its zero crossing leaves a step on the 80 us input coupling (9.85 mV at 80 degrees, 3.4 mV at 20), which
