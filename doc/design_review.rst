@@ -311,10 +311,13 @@ column names the row or run that covers each case; its status (met, or open and 
        any load on the stage 8 lines moves it.
      - serious
      - 100 fF on each stage 8 line in ``whilog.spice``, and the phase deck's lead-in eased from
-       zero. Retuned feedforward capacitors (60 um across stage 2, 15.6 um across stages 3 to 8)
-       gave 1.26 degrees of margin at every corner but took stage 2's gain to 9.747 dB at ff,
-       1.7 V, 85 C (limit 9.75), so they are not in; three attempts are in the design notes.
-     - ``phase_unequal`` at every corner; open: the margin at ss_cold is still about 0.2 degree
+       zero. Feedforward capacitors retuned (60 um across stage 2, 15.6 um across stages 3 to 8,
+       load capacitors trimmed to keep each stage at 3 MHz), and stage 2's pair widened from 190 to
+       204 um to give back the gain that the larger capacitor took at ff, 1.7 V, 85 C. phase_unequal
+       then read -0.41, -1.73 and -1.31 degrees at tt, ss_cold and ff_hot and +1.72 at sf, 1.7 V,
+       -20 C (``signoff sim`` of the phase bench at each corner, extracted channel), a margin of at
+       least 1.27 degrees; stage 2 read 9.795 dB at that crossing.
+     - ``phase_unequal`` at every corner, ``stage2_gain_crossed``, the sf run in the design notes
    * - H3
      - After A drops from 100 mV to 100 uV, channel A's comparator edges stayed irregular for
        about 12 us in a mismatch sample, and a sign bit read 10 us into the next level was wrong.

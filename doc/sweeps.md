@@ -86,3 +86,19 @@ samples. The rows allow +/-3 degrees; the plan aims at +/-1.5 with mismatch.
 Before the comparators were made symmetric, sign_half_deg read -2.92 degrees at sf and -1.92 at ss_cold.
 
 With mismatch the 180 degree threshold misses the +/-1.5 degree aim (-2.27 degrees in sample 3): the small output mirrors of the comparators match to about 19 % sigma. Longer mirrors (PMOS 2/1.5, NMOS 0.5/2) read -0.93 to +0.73 degrees in a trial that is not in this commit.
+
+## Phase reading at the sf skew
+
+The phase bench at sf, 1.7 V, -20 C, res and cap high, run once outside CI
+(`signoff sim signoff/sweeps/sign_skews.toml phase --corner sf`, every block extracted, 100 fF on each
+stage 8 line), on the channel with the retuned feedforward capacitors and stage 2's pair at 204 um, beside
+the three corners of the same bench (`signoff sim signoff/whilog.toml phase --corner C`) on the same tree.
+
+| corner | phase_unequal, degrees | phase_linearity, degrees | phase_ripple, degrees | phase_scale, mV/degree |
+|---|---|---|---|---|
+| tt | -0.408 | 0.0689 | 0.428 | 4.9956 |
+| ss_cold | -1.725 | 0.0855 | 0.252 | 4.9628 |
+| ff_hot | -1.305 | 0.0558 | 0.741 | 5.0462 |
+| sf, 1.7 V, -20 C, res and cap high | +1.715 | 0.0865 | 0.241 | 4.9111 |
+
+Before the retune, phase_unequal read 2.98 degrees at sf and 2.94 at ss_cold against the row's 3.
