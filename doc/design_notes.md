@@ -642,10 +642,10 @@ the same way unless the column says otherwise; CPU time on this machine moves by
 | sign_threshold | | 0 | 0 | 7.5 | 8 | 60 | new: the two slow ramps, three corners and five samples |
 | recovery | | 0 | 0 | 3.8 (ss_cold) | 8 | 30 | new: the 60 dB drop, three corners and five samples |
 | offset | 5.65 | 21 | 119 | 2.45 | 21 | 51 | one side level, levels of 8, 16, 34 and 32 cycles, 80 ns |
-| model | 8.60 | 12 | 103 | 4.70 | 4 | 19 | the slope deck for its transistor levels; no longer rerun at 8 and 12 uA (its fault ran three times) |
-| slope | | 0 | 0 | 4.35 | 6 | 26 | new: six 12 dB levels at 8 and 12 uA for slope_ibias |
+| model | 8.60 | 12 | 103 | 5.75 (ss_cold) | 4 | 23 | the slope deck (20-cycle levels) for its transistor levels; no longer rerun at 8 and 12 uA (its fault ran three times) |
+| slope | | 0 | 0 | 5.3 | 6 | 32 | new: six 12 dB levels of 20 cycles at 8 and 12 uA for slope_ibias |
 | magnitude | 14.4 | 3 | 43 | 14.4 | 3 | 43 | unchanged: 26 cycles moved the ripple too far |
-| magnitude, crossed | 13.2 | 2 | 26 | 5.2 (slope deck) | 2 | 10 | slope_crossed reads the slope deck |
+| magnitude, crossed | 13.2 | 2 | 26 | 5.8 (slope deck, estimated) | 2 | 12 | slope_crossed reads the slope deck |
 | function | 10.2 | 5 | 51 | 6.8 (in CI) | 5 | 34 | 24-cycle levels instead of 32 |
 | step | 7.0 | 3 | 21 | 5.7 (ss_cold) | 3 | 17 | a short lead-in and short levels before each step |
 | headroom | 2.95 | 7 | 21 | 2.95 | 7 | 21 | unchanged |
@@ -653,19 +653,28 @@ the same way unless the column says otherwise; CPU time on this machine moves by
 | stage | 0.67 | 7 | 5 | 0.67 | 7 | 5 | unchanged |
 | trim | 0.64 | 4 | 3 | 0.64 | 4 | 3 | unchanged |
 | block configurations (DRC, LVS, extraction, rows, faults) | 17.0 | 1 | 17 | 17.0 | 1 | 17 | unchanged in kind; channel 9.1, sign block 2.9 |
-| in all | | | 592 | | | 495 | 84 % of before |
+| in all | | | 592 | | | 507 | 86 % of before |
 
 The phase figure before is from the old deck at ss_cold on the channel of the third phase_unequal attempt
 below (1898 CPU-s); at tt beside other work it was stopped by its 60-minute limit after 1968 CPU-s. "In CI"
 marks a run's CPU time read from the clean-clone run of 7bac70e, which was stopped before its end; the sign
 figure is this commit's deck at ss_cold with its .noise (1114 CPU-s, every row met).
 
-The whole comes to 84 % of its cost before, not the 45 % that a 2-core machine needs: the phase deck keeps
-its 10 ns step (20 ns moved the unequal reading by more than a tenth of its margin), the magnitude deck its
-32 cycles, and the new rows on the sign thresholds over mismatch and on the overload recovery add 90
-CPU-minutes. At 495 CPU-minutes a 2-core run would take about four hours, and an 8-core run an estimated 80 to
-100 minutes. What is left to cut: the phase deck (29 CPU-minutes a corner), the threshold deck (7.5 a run, eight
-runs), and the 21 offset runs. Each cut was
+The slope deck's levels went from 18 to 20 cycles after the clean-clone run of c1e6441 found them unsettled at
+ss_cold (see "18-cycle slope levels at ss_cold" above); its figures are from `signoff sim ... slope --corner tt`
+(639 CPU-s for the two IBIAS points, load 4 on 8 cores) and the model bench at ss_cold (345 CPU-s), and the
+crossed slope is estimated from its 18-cycle figure.
+
+The whole comes to 86 % of its cost before, not the 45 % that a 2-core machine needs. The phase deck keeps its
+10 ns step, because 20 ns moved the unequal reading by 0.15 degree, more than a tenth of even the 1.27 degree
+margin that the retuned channel gives. The magnitude deck keeps its 32 cycles, and the new rows on the sign
+thresholds over mismatch and on the overload recovery add 90 CPU-minutes. At 507 CPU-minutes a 2-core run
+would take about four hours; the clean-clone run of c1e6441 took 89 minutes on 8 cores (it lost two rows at
+ss_cold, mended since). What is left to cut:
+the phase deck (29 CPU-minutes a corner), the threshold deck (7.5 a run, eight runs) and the 21 offset runs.
+The largest lever found so far is the circuit's own cost to simulate (see "Where a whole-IP transient spends
+its time" above): in a trial on the offset deck's lead-in the sign block's edges took 29 % of the Newton
+iterations, and the trim DAC's unit stacks are a quarter of the transistors that each iteration evaluates. Each cut was
 judged at the corner of its rows' thinnest margin against the figures before (the clean-clone CI run at
 ae6b01f, or a run of the old deck where named) and kept only where every figure moved by less than a tenth
 of that margin:
