@@ -85,7 +85,9 @@ samples. The rows allow +/-3 degrees; the plan aims at +/-1.5 with mismatch.
 
 Before the comparators were made symmetric, sign_half_deg read -2.92 degrees at sf and -1.92 at ss_cold.
 
-With mismatch the 180 degree threshold misses the +/-1.5 degree aim (-2.27 degrees in sample 3): the small output mirrors of the comparators match to about 19 % sigma. Longer mirrors (PMOS 2/1.5, NMOS 0.5/2) read -0.93 to +0.73 degrees in a trial that is not in this commit.
+With mismatch the 180 degree threshold misses the +/-1.5 degree aim (-2.27 degrees in sample 3): the small output mirrors of the comparators match to about 19 % sigma. Longer mirrors (PMOS 2/1.5, NMOS 0.5/2) read -0.93 to +0.73 degrees in a trial that is not in this commit, and
+comparators sized by Pelgrom's rule (pair 8/0.6, mirrors 2/1.5 and 1/1.5) -0.935 to +0.065 degrees in
+another (`signoff sim signoff/whilog.toml sign_threshold --corner tt --samples 5`), not in this commit either.
 
 ## Phase reading at the sf skew
 
