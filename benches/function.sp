@@ -4,15 +4,16 @@
 .include stimulus.spice
 
 .param fif=455k
-.param level={24/fif}
+.param level={28/fif}
 .param ref=3m
 
 * supply and bias current
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
-* stepped amplitude of A, peak differential; each level lasts 24 IF cycles, and a 7 dB step
-* settles within its third quarter
+* stepped amplitude of A, peak differential; each level lasts 28 IF cycles, and a 7 dB step
+* settles within its third quarter. At 24 cycles the -14 dB level's last two quarters still differed by
+* 0.058 dB at ss_cold.
 * a lead-in level (step -1) lets the circuit start before the first measured level
 BSTEP step 0 V = floor(time/level) - 1
 .func amplitude_a(k) {k < 1 ? ref*0.1 : k < 2 ? ref*0.19953 : k < 3 ? ref*0.44668 : k < 4 ? ref :
@@ -32,8 +33,8 @@ CPSIGN psign 0 1p
 .control
 set num_threads=1
 save v(step) v(ampa) v(ampb) v(vmag) v(vmid)
-* seven levels and the lead-in, 24 cycles each: 422.0 us
-tran 20n 421.9u 0 40n
+* seven levels and the lead-in, 28 cycles each: 492.3 us
+tran 20n 492.2u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(step) v(ampa) v(ampb) v(vmag) v(vmid)

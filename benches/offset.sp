@@ -9,7 +9,7 @@
 * level lengths in IF cycles: lead-in, side level, untrimmed and trimmed
 .param lead_cycles=8
 .param side_cycles=16
-.param equal_cycles=34
+.param equal_cycles=42
 .param trimmed_cycles=32
 .param side_start={lead_cycles/fif}
 .param equal_start={(lead_cycles + side_cycles)/fif}

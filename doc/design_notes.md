@@ -604,6 +604,16 @@ still moved by about 0.05 dB between those halves, because VMAG's filter settles
 6 us at ss_cold. Fix: 20 cycles a level; model_slope at ss_cold then read 0.215 % and model_own_slope
 168.5 mV/decade (`signoff sim ... model --corner ss_cold` at 4495747).
 
+**Short levels unsettled on the retuned channel.** The clean-clone run of 4b58e6a (the retuned feedforward
+capacitors) lost the function row at ss_cold, where the -14 dB level's last two quarters differed by 0.058 dB
+at 24 cycles a level (the run of 667d519, with the channel before the retune, read the same 0.058 dB, so the
+24-cycle cut had left no room there), and the offset rows, where sample 10's equal level differed by 0.005 dB
+against 0.004 at 34 cycles. After the fast settling a tail of about 0.005 dB is left for some 20 cycles.
+Fix: function levels of 28 cycles (0.146 to 0.160 dB at the three corners, `signoff sim ... function --corner
+tt,ss_cold,ff_hot`) and an equal level of 42 cycles (channel_offset -0.476 to +0.472 dB and trimmed_offset
+-0.059 to +0.061 dB at 3 sigma, `signoff sim ... offset --corner tt`, both at 7cdc3ba's channel). The run
+figures are 7.9 and 3.0 CPU-minutes a run, taken with 24 simulations sharing 8 cores.
+
 **Device bypass read the wrong level.** ngspice's `bypass=1`, which skips a device's evaluation while its
 voltages stay put, halved a 40 us lead-in's transient time. On the whole offset deck it saved only 11 % of the
 CPU time (2932 against 3281 CPU-s for the 21 runs at tt), and its nominal run's side level drifted by 3 dB
@@ -641,19 +651,19 @@ the same way unless the column says otherwise; CPU time on this machine moves by
 | sign | 23.9 | 3 | 72 | 18.6 (ss_cold) | 3 | 56 | 20 ns, ramps moved out, four unread units after the 60 dB drop |
 | sign_threshold | | 0 | 0 | 7.5 | 8 | 60 | new: the two slow ramps, three corners and five samples |
 | recovery | | 0 | 0 | 3.8 (ss_cold) | 8 | 30 | new: the 60 dB drop, three corners and five samples |
-| offset | 5.65 | 21 | 119 | 2.45 | 21 | 51 | one side level, levels of 8, 16, 34 and 32 cycles, 80 ns |
+| offset | 5.65 | 21 | 119 | 3.0 | 21 | 63 | one side level, levels of 8, 16, 42 and 32 cycles, 80 ns |
 | model | 8.60 | 12 | 103 | 5.75 (ss_cold) | 4 | 23 | the slope deck (20-cycle levels) for its transistor levels; no longer rerun at 8 and 12 uA (its fault ran three times) |
 | slope | | 0 | 0 | 5.3 | 6 | 32 | new: six 12 dB levels of 20 cycles at 8 and 12 uA for slope_ibias |
 | magnitude | 14.4 | 3 | 43 | 14.4 | 3 | 43 | unchanged: 26 cycles moved the ripple too far |
 | magnitude, crossed | 13.2 | 2 | 26 | 5.8 (slope deck, estimated) | 2 | 12 | slope_crossed reads the slope deck |
-| function | 10.2 | 5 | 51 | 6.8 (in CI) | 5 | 34 | 24-cycle levels instead of 32 |
+| function | 10.2 | 5 | 51 | 7.9 | 5 | 40 | 28-cycle levels instead of 32 |
 | step | 7.0 | 3 | 21 | 5.7 (ss_cold) | 3 | 17 | a short lead-in and short levels before each step |
 | headroom | 2.95 | 7 | 21 | 2.95 | 7 | 21 | unchanged |
 | noise, ramp, loops, startup, supply | 5.3 together | 3 | 16 | 5.3 | 3 | 16 | unchanged |
 | stage | 0.67 | 7 | 5 | 0.67 | 7 | 5 | unchanged |
 | trim | 0.64 | 4 | 3 | 0.64 | 4 | 3 | unchanged |
 | block configurations (DRC, LVS, extraction, rows, faults) | 17.0 | 1 | 17 | 17.0 | 1 | 17 | unchanged in kind; channel 9.1, sign block 2.9 |
-| in all | | | 592 | | | 507 | 86 % of before |
+| in all | | | 592 | | | 525 | 89 % of before |
 
 The phase figure before is from the old deck at ss_cold on the channel of the third phase_unequal attempt
 below (1898 CPU-s); at tt beside other work it was stopped by its 60-minute limit after 1968 CPU-s. "In CI"
@@ -665,10 +675,10 @@ ss_cold (see "18-cycle slope levels at ss_cold" above); its figures are from `si
 (639 CPU-s for the two IBIAS points, load 4 on 8 cores) and the model bench at ss_cold (345 CPU-s), and the
 crossed slope is estimated from its 18-cycle figure.
 
-The whole comes to 86 % of its cost before, not the 45 % that a 2-core machine needs. The phase deck keeps its
+The whole comes to 89 % of its cost before, not the 45 % that a 2-core machine needs. The phase deck keeps its
 10 ns step, because 20 ns moved the unequal reading by 0.15 degree, more than a tenth of even the 1.27 degree
 margin that the retuned channel gives. The magnitude deck keeps its 32 cycles, and the new rows on the sign
-thresholds over mismatch and on the overload recovery add 90 CPU-minutes. At 507 CPU-minutes a 2-core run
+thresholds over mismatch and on the overload recovery add 90 CPU-minutes. At 525 CPU-minutes a 2-core run
 would take about four hours; the clean-clone run of c1e6441 took 89 minutes on 8 cores (it lost two rows at
 ss_cold, mended since). What is left to cut:
 the phase deck (29 CPU-minutes a corner), the threshold deck (7.5 a run, eight runs) and the 21 offset runs.
