@@ -45,97 +45,96 @@ block's own configuration in the clean-clone CI run at ae6b01f.
 
 | block | area, um^2 | matching as drawn | layout |
 |---|---|---|---|
-| channel (two) | 295,430 | stage pairs in common centroid with dummies, each rectifier's devices and tail units interleaved, MIMs in a band above | [picture](doc/channel_layout.png) |
+| channel (two) | 295,434 | stage pairs in common centroid with dummies, each rectifier's devices and tail units interleaved, MIMs in a band above | [picture](doc/channel_layout.png) |
 | subtractor | 168,122 | mirror mains ABBA in one row, cascodes ABBAABBA, dummies at the ends, C_X as a stacked MIM array with X on met4 between VSS on met3 and met5 | [picture](doc/subtractor_layout.png) |
 | bias | 134,886 | the 1 : 4 pair with the unit in the centre, eight PNPs around a dummy, the gate_p and veb_p mirrors in mirrored rows | [picture](doc/bias_layout.png) |
 | phase_xor | 57,390 | quad with common centroids, lower pair and loads interleaved, the couplings mirror images | [picture](doc/phase_xor_layout.png) |
 | trim_dac | 19,908 | 31 cells in a 32-slot array, bits paired about the centre, dummy columns, mirror mains ABBA | [picture](doc/trim_dac_layout.png) |
-| phase_sign | 12,259 | the two comparators mirror images about one axis, each input pair interleaved | [picture](doc/phase_sign_layout.png) |
+| phase_sign | 13,374 | the two comparators mirror images about one axis, each input pair interleaved | [picture](doc/phase_sign_layout.png) |
 
 ![The drawn channel](doc/channel_layout.png)
 
 ## Results
 
-Since the run below, the sign block's comparators were given matched rising and falling delays, each stage 8
-line carries a 100 fF wiring estimate, and the benches were shortened; the overload recovery and the sign
-thresholds over mismatch have rows of their own. No clean-clone run of this commit has ended: one of a commit
-with retuned feedforward capacitors (7bac70e) was stopped part way through the whole IP's rows, and those
-capacitors were then taken out again (see the design notes). The tables below are still from the earlier
-run; the figures of the new rows and blocks from their own runs are in `doc/design_review.rst` and
-`doc/design_notes.md`.
-
-The figures are from `.ci/run` in a fresh clone of commit ae6b01f on this machine's 8 cores with nothing
-else running (46 minutes wall, 324 CPU-minutes), where every block was simulated as extracted from its layout with fingers and
-resistor segments merged. The wiring between the blocks is still an estimated load on IA and IB. Every row
-is met except the headroom row of the rectifiers' small devices, out of reach after four recorded attempts,
-and one planted fault that the function rows do not catch (a listed miss, caught by the channel's slope row).
+The figures are from `.ci/run` in a fresh clone of commit 4b58e6a on this machine's 8 cores, with an empty
+HOME, where every block was simulated as extracted from its layout with fingers and resistor segments merged.
+It took 130 minutes wall: for its first 42 minutes another clean-clone run shared the cores, and a helper's
+simulations for most of it (load up to 23).
+That run lost two rows to their levels' settling checks: the function row at ss_cold (24-cycle levels) and
+offset sample 10 (a 34-cycle equal level). Their decks now run 28 and 42 cycles, and those rows' figures below
+are from `signoff sim signoff/whilog.toml function --corner tt,ss_cold,ff_hot` and `signoff sim
+signoff/whilog.toml offset --corner tt` at 2c1d4f8; every other figure is from the clean-clone run, whose
+circuit and decks are otherwise the same. No clean-clone run of this commit has ended. The wiring between the
+blocks is still an estimated load (200 fF on IA and IB, 100 fF on each stage 8 line). Every row is met except
+the headroom row of the rectifiers' small devices, out of reach after four recorded attempts, and one planted
+fault that the function rows do not catch (a listed miss, caught by the channel's slope row).
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and
 cap low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, read error after two-point calibration | at most 1 dB | 0.134 dB | | | met |
-| function, the same at every corner | at most 1 dB | 0.134 dB | 0.144 dB | 0.156 dB | met |
+| function_typical, read error after two-point calibration | at most 1 dB | 0.146 dB | | | met |
+| function, the same at every corner | at most 1 dB | 0.146 dB | 0.160 dB | 0.156 dB | met |
 | ratio_range, 100 uV to 100 mV against 3 mV | at least 60 dB | 60 dB | 60 dB | 60 dB | met |
-| slope | 160 to 190 mV/decade | 171.3 | 168.9 | 175.0 | met |
-| input_noise at 455 kHz | at most 15 nV/rtHz | 11.8 | 10.9 | 12.9 | met |
-| phase_linearity, 20 to 160 degrees at 10 mV | at most 3 degrees | 0.0728 | 0.0873 | 0.0539 | met |
-| channel_offset, 20 mismatch samples at 1 mV, untrimmed | within +/-1 dB, 3-sigma | -0.558 to +0.538 dB | | | met |
+| slope | 160 to 190 mV/decade | 170.8 | 168.3 | 174.6 | met |
+| input_noise at 455 kHz | at most 15 nV/rtHz | 11.7 | 10.8 | 12.8 | met |
+| phase_linearity, 20 to 160 degrees at 10 mV | at most 3 degrees | 0.0689 | 0.0855 | 0.0558 | met |
+| channel_offset, 20 mismatch samples at 1 mV, untrimmed | within +/-1 dB, 3-sigma | -0.476 to +0.472 dB | | | met |
 | supply_current | at most 3.6 mA | 1.48 mA | | | met |
-| startup, 20 us after the ramp | at least 0.5 mA | 1.06 mA | 0.878 mA | 1.32 mA | met |
-| model_slope, the model's slope against the transistors' | at most 3 % | 0.650 % | 0.203 % | 1.07 % | met (model) |
-| model_range, with the noise floor (stretch) | at least 70 dB | 79 dB | | | met (model) |
+| startup, 20 us after the ramp | at least 0.5 mA | 1.07 mA | 0.886 mA | 1.34 mA | met |
+| model_slope, the model's slope against the transistors' | at most 3 % | 0.6 % | 0.129 % | 1.04 % | met (model) |
+| model_range, with the noise floor (stretch) | at least 70 dB | 78 dB | | | met (model) |
 
 The modes' rows:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trimmed_offset, the same 20 samples after the bench's trim search | within +/-0.1 dB, 3-sigma | -0.046 to +0.052 dB | | | met |
+| trimmed_offset, the same 20 samples after the bench's trim search | within +/-0.1 dB, 3-sigma | -0.059 to +0.061 dB | | | met |
 | trim_lsb, the trim step against one 128th of the NBR unit | within +/-5 % | +0.02 % | -2.78 % | +2.50 % | met |
 | trim_step_min, trim_step_max, over both signs and X at 0.65 V, VMID and 1.35 V | 0.5 to 1.5 LSB | 0.999 to 1.006 | 0.989 to 1.011 | 0.999 to 1.010 | met |
 | trim_window, full-scale change over X's window | at most 0.5 LSB | 0.020 | 0.025 | 0.017 | met |
 | sign_errors, wrong sampled bits over 30 levels | 0 | 0 | 0 | 0 | met |
-| sign_zero_deg, sign_half_deg, where the bit changes about 0 and 180 degrees | within +/-3 degrees | 0.229, -0.936 | 0.244, -1.92 | 0.215, -0.618 | met |
-| sign thresholds over five
-| psign_settle, after a sign change | at most 50 us | 28.8 | 39.3 | 21.4 | met |
-| overload_recovery
-| overload_recovery_mismatch
-| sign_band, uncertain band at A = 100 uV, an estimate from .noise | at most 10 degrees | 8.16 | 5.00 | 8.87 | met |
-| phase_scale | 4.75 to 5.25 mV/degree | 4.995 | 4.963 | 5.047 | met |
-| supply_ramp, largest supply current over a 1 ms supply ramp | at most 3.6 mA | 1.52 | 1.23 | 1.87 | met |
+| sign_zero_deg, sign_half_deg, where the bit changes about 0 and 180 degrees | within +/-3 degrees | 0.23, -0.269 | 0.579, -0.587 | 0.215, -0.284 | met |
+| sign_zero_deg_mismatch, sign_half_deg_mismatch, five mismatch samples at tt | within +/-3 degrees | -0.103 to 1.23, -2.6 to -0.269 | | | met |
+| psign_settle, after a sign change | at most 50 us | 28.7 | 39.2 | 21.4 | met |
+| overload_recovery, after A drops from 100 mV to 100 uV | at most 50 us | 37.3 | 43.8 | 31.8 | met |
+| overload_recovery_mismatch, five mismatch samples at tt | at most 50 us | 37.2 to 37.5 | | | met |
+| sign_band, uncertain band at A = 100 uV, an estimate from .noise | at most 10 degrees | 3.55 | 3.34 | 5.72 | met |
+| phase_scale | 4.75 to 5.25 mV/degree | 4.996 | 4.963 | 5.046 | met |
+| supply_ramp, largest supply current over a 1 ms supply ramp | at most 3.6 mA | 1.51 | 1.24 | 1.91 | met |
 
 The project's other rows:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| magnitude_ripple, one ADC sample of VMAG - VMID | at most 0.2 dB | 0.115 | 0.078 | 0.184 | met |
-| phase_ripple, one ADC sample of VPHS - VPHSN | at most 1 degree | 0.422 | 0.254 | 0.742 | met |
-| phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | 1.21 | 2.94 | 1.24 | met |
-| vmag_settle, vphs_settle, after a 20 dB and a 90 degree step | at most 50 us | 32.3, 27.9 | 36.8, 32.4 | 28.9, 24.3 | met |
-| model_own_slope, the model's slope | 160 to 190 mV/decade | 170.1 | 168.5 | 173.1 | met (model) |
-| stage gain, stages 3 to 8 / 1 / 2 | 9.75 to 10.25 dB | 9.94 / 9.99 / 9.92 | 9.93 / 10.05 / 9.92 | 9.91 / 9.88 / 9.87 | met |
-| stage clip, stages 3 to 8 / 1 / 2 | 250 to 350 mV | 298.9 / 299.1 / 298.2 | 266.9 / 269.1 / 267.7 | 342.4 / 340.1 / 339.9 | met |
-| headroom_vds, least V_DS of a rectifier small device while it conducts | at least 0.15 V | 0.0799 V | 0.058 V | 0.107 V | out of reach |
+| magnitude_ripple, one ADC sample of VMAG - VMID | at most 0.2 dB | 0.115 | 0.077 | 0.180 | met |
+| phase_ripple, one ADC sample of VPHS - VPHSN | at most 1 degree | 0.428 | 0.252 | 0.741 | met |
+| phase_unequal, 80 degrees with A at 100 uV and 100 mV | within +/-3 degrees | -0.41 | -1.72 | -1.31 | met |
+| vmag_settle, vphs_settle, after a 20 dB and a 90 degree step | at most 50 us | 31.2, 27.9 | 36.8, 32.4 | 30.0, 24.4 | met |
+| model_own_slope, the model's slope | 160 to 190 mV/decade | 169.8 | 168.1 | 172.9 | met (model) |
+| stage gain, stages 3 to 8 / 1 / 2 | 9.75 to 10.25 dB | 9.95 / 10.04 / 9.97 | 9.94 / 10.14 / 9.96 | 9.91 / 9.92 / 9.92 | met |
+| stage clip, stages 3 to 8 / 1 / 2 | 250 to 350 mV | 298.9 / 299.1 / 298.3 | 266.9 / 269.1 / 267.8 | 342.4 / 340.1 / 339.9 | met |
+| headroom_vds, least V_DS of a rectifier small device while it conducts | at least 0.15 V | 0.0823 V | 0.0601 V | 0.107 V | out of reach |
 | headroom_stack, least V_DS of every other stacked device | at least 0.15 V | 0.169 V | 0.167 V | 0.172 V | met |
-| headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.743 to 1.297 V | | met |
-| offset_nominal, no mismatch | within +/-0.05 dB | 0.00003 dB | | | met |
+| headroom_x_min, headroom_x_max, node X | 0.65 to 1.35 V | | 0.744 to 1.296 V | | met |
+| offset_nominal, no mismatch | within +/-0.05 dB | 0.00046 dB | | | met |
 | range_noise, range with the taps' noise shift | at least 60 dB | 60 | 60 | 60 | met |
 | bias loops: constant-gm and V_EB/R loop gain | below 1 | 0.415, 0.0867 | 0.421, 0.0681 | 0.407, 0.119 | met |
-| bias loops: NBS and NBR replica phase margin | at least 60 degrees | 81.3, 81.1 | 81.4, 80.5 | 81.3, 85.7 | met |
+| bias loops: NBS and NBR replica phase margin | at least 60 degrees | 81.3, 81.1 | 81.4, 80.5 | 81.2, 85.7 | met |
 | bias_nbr_ir, NBR unit x 15 kOhm | 59.4 to 61.8 mV | 60.5 | 60.2 | 61.0 | met |
-| vmid_centre (VMID less VDD - 0.69 V), vmid_load | +/-40 mV, at most 20 mV | -1.13, 14.9 | 7.40, 17.0 | -6.12, 12.7 | met |
-| bias_off, supply current with IBIAS removed | at most 100 uA | 0.50 uA | 1.39 uA | 1.95 uA | met |
+| vmid_centre (VMID less VDD - 0.69 V), vmid_load | +/-40 mV, at most 20 mV | -1.12, 14.9 | 7.4, 17 | -6.12, 12.7 | met |
+| bias_off, supply current with IBIAS removed | at most 100 uA | 0.44 uA | 0.01 uA | 1.97 uA | met |
 
 Each drawn block's own row, on its extracted netlist alone (`signoff/NAME.toml`, the same CI run):
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| channel_slope, the channel's summed current times R_out | 160 to 190 mV/decade | 174.5 | 172.8 | 177.6 | met |
+| channel_slope, the channel's summed current times R_out | 160 to 190 mV/decade | 174.0 | 172.2 | 177.3 | met |
 | subtractor_transfer, d(VMAG - VMID)/dI_A against R_out at three voltages of X | at most 3 % | 1.22 | 1.06 | 1.80 | met |
 | bias_nbr_ir (block), an NBR unit times a res_high_po against 78.37 mV | within +/-2 % | -0.61 | -1.01 | +0.24 | met |
 | xor_scale, VPHS - VPHSN from 30 to 150 degrees | 4.75 to 5.25 mV/degree | 5.125 | 5.064 | 5.185 | met |
-| trim_dac_lsb, the worse of sinking and sourcing against 4 uA/128 | within +/-5 % | -0.56 | -4.52 | +3.43 | met |
-| sign_delay_match, comparator A's delay less B's | within +/-6100 ps | 15.7 | 17.8 | 10.6 | met |
+| trim_dac_lsb, the worse of sinking and sourcing against 4 uA/128 | within +/-5 % | -0.56 | -4.52 | +3.42 | met |
+| sign_delay_match, the worse of A's rise less B's rise and less B's fall | within +/-6100 ps | 37.1 | 1045.2 | -630.4 | met |
 
 The crossed configuration (`signoff/crossed.toml`, four crossings of process, supply, temperature and
 passives, all blocks extracted) met its ten rows in the same run.

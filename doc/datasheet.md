@@ -192,17 +192,17 @@ The outputs after a 20 dB step of A and a 90 degree step of the phase, with thei
 
 Each block is drawn on its own; the top level that places them and wires them together is not drawn
 yet. The areas are signoff's figures from each block's own configuration (`signoff/NAME.toml`) in the
-clean-clone CI run at ae6b01f.
+clean-clone CI run at 4b58e6a.
 
 | block | area, um^2 |
 |---|---|
-| channel, two of them | 2 x 295,430 |
+| channel, two of them | 2 x 295,434 |
 | subtractor | 168,122 |
 | bias | 134,886 |
 | phase_xor | 57,390 |
 | trim_dac | 19,908 |
-| phase_sign | 12,259 |
-| sum of the blocks | 983,425 |
+| phase_sign | 13,374 |
+| sum of the blocks | 984,548 |
 
 The drawn channel (one of two):
 
