@@ -302,7 +302,8 @@ column names the row or run that covers each case; its status (met, or open and 
      - Comparators with matched rising and falling delays; the block's own row takes the worse
        of A's rise against B's rise and against B's fall. The thresholds have a deck of their
        own with rows over five mismatch samples at typical. With mismatch the 180 degree
-       threshold reads -2.27 to -0.27 degrees, inside the row but outside the +/-1.5 aim,
+       threshold read -2.27 to -0.27 degrees, and -2.60 to -0.27 with the retuned channel (the
+       clean-clone run of 4b58e6a), inside the row but outside the +/-1.5 aim,
        because the small output mirrors match to about 19 % sigma. Comparators sized by
        Pelgrom's rule (pair 8/0.6, mirrors 2/1.5 and 1/1.5) read -0.935 to +0.065 degrees over
        the same five samples, and -0.586 to +0.081 at ss_cold, ff_hot and both skews, in their own

@@ -82,6 +82,7 @@ samples. The rows allow +/-3 degrees; the plan aims at +/-1.5 with mismatch.
 | fs, 1.9 V, 85 C, res and cap low | +0.215 | -0.618 |
 | tt | +0.230 | -0.269 |
 | tt, five mismatch samples | -0.10 to +0.90 | -2.27 to -0.27 |
+| tt, five mismatch samples, retuned channel (clean-clone run of 4b58e6a) | -0.10 to +1.23 | -2.60 to -0.27 |
 
 Before the comparators were made symmetric, sign_half_deg read -2.92 degrees at sf and -1.92 at ss_cold.
 
