@@ -140,7 +140,9 @@ def mos_row(x0, y0, width, length, gates, nodes, connect, ring_left=None, kind="
             box(MET1, min(cx, sx) - STRIP // 2, y0 - 530, max(cx, sx) + STRIP // 2, y0 - 240)
         else:
             connect(cx, y0 - 240, net)
-    box(NPC, x0 + SD - 100, y0 - 570, x1 - SD + 100, y0 - 200)
+    # npc 0.1 um past the pad licons (licon.15), which overhang a gate under 0.27 um
+    margin = 100 + max(0, half - l // 2)
+    box(NPC, x0 + SD - margin, y0 - 570, x1 - SD + margin, y0 - 200)
 
     # sources and drains
     count = (w - 240 + 170) // 340

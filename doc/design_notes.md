@@ -357,6 +357,11 @@ bias cell's NBR does. Fix: the block bench takes NBR from the bias cell, 5.06 to
 wants poly 0.08 um past a poly licon in one direction, and a pad as wide as the gate gave 0.05 on every side.
 Fix: a poly head 0.27 um wide under each short gate's contact.
 
+**licon.15 on short gates, in the kit's full KLayout deck only.** A pad licon of an l = 0.15 gate overhangs the
+gate by 10 nm each side, so npc drawn 0.1 um past the gate ends 0.09 um past the licon. Sign-off's KLayout deck
+and Magic's rules do not check npc around poly licons; the kit's `sky130A.lydrc` does with its FEOL rules on.
+Fix: `mos_row` draws the npc 0.1 um past the pad licons themselves.
+
 **A MIM lane on a supply trunk.** The averaging capacitor of the sign block, with its lanes on its right,
 brought its `average` lane down onto the VSS trunk at the block's edge, and LVS lost the net. Fix: the lanes
 leave on the capacitor's left, between it and its resistor.
