@@ -129,6 +129,9 @@ def mos_row(x0, y0, width, length, gates, nodes, connect, ring_left=None, kind="
         gx = x0 + SD + i * pitch
         cx = gx + l // 2
         box(POLY, gx, y0 - PAD, gx + l, y0 + w + 150)
+        if l < 270:
+            # a pad as wide as a short gate leaves poly 0.05 um past its licon (licon.8a)
+            box(POLY, cx - 135, y0 - PAD, cx + 135, y0 - 220)
         for k in range(count):
             box(LICON, cx - half + 340 * k, y0 - 470, cx - half + 340 * k + 170, y0 - 300)
         box(LI, cx - half - 85, y0 - 520, cx + half + 85, y0 - 250)

@@ -3,7 +3,7 @@
 import gdstk
 
 import devices
-from devices import (MET1, MET2, MET3, MET4, POLY, URPM, VIA1, VIA2, VIA3, HEAD, RING, RING_GAP, PAD, PAD_GAP,
+from devices import (MET1, MET2, MET3, MET4, URPM, VIA1, VIA2, VIA3, HEAD, RING, RING_GAP, PAD, PAD_GAP,
                      SD, STRIP, begin, box, hwire, label, mim, nm, resistor, segments, via, vwire, with_dummies,
                      write)
 
@@ -78,18 +78,6 @@ def is_dummy(segment, i):
     return (i == 0 and gates[0] == nodes[0]) or (i == len(gates) - 1 and gates[-1] == nodes[-1])
 
 
-def mos_segment(x0, y0, segment, kind, connect):
-    """One diffusion of a shared ring. A gate under 0.27 um is narrower than its pad's licon, so its pad gets a
-    wider poly head here."""
-    devices.mos_row(x0, y0, segment["width"], segment["length"], segment["gates"], segment["nodes"], connect,
-                    kind=kind, tapped=False)
-    length = nm(segment["length"])
-    if length < 270:
-        for i in range(len(segment["gates"])):
-            cx = x0 + SD + i * (length + SD) + length // 2
-            box(POLY, cx - 135, y0 - PAD, cx + 135, y0 - 220)
-
-
 def draw_ring(row, x, y0, below, above):
     """The row's diffusions left to right in one tap ring whose outer left edge is at x."""
     def connect(cx, cy, net):
@@ -97,7 +85,8 @@ def draw_ring(row, x, y0, below, above):
 
     cursor = x + RING + RING_GAP
     for segment in row["segments"]:
-        mos_segment(cursor, y0, segment, row["kind"], connect)
+        devices.mos_row(cursor, y0, segment["width"], segment["length"], segment["gates"], segment["nodes"],
+                        connect, kind=row["kind"], tapped=False)
         cursor += span(segment) + SEG_GAP
     height = max(nm(s["width"]) for s in row["segments"])
     ox0, oy0, ox1, oy1 = devices.ring(x + RING, y0 - PAD - PAD_GAP, cursor - SEG_GAP + RING_GAP,
