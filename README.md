@@ -37,8 +37,13 @@ times a res_high_po is flat over process and temperature. The slope is that prod
 at VDD - 0.69 V, the centre of the subtractor node's window, which follows VDD one for one.
 
 Every leaf block is drawn by its own short gdstk script in `layout/`, which share the device-drawing
-functions of `layout/devices.py`, and each passes DRC in KLayout's and Magic's decks, LVS against its
-netlist and its own row on its extracted netlist in `signoff/NAME.toml`. The whole-IP benches simulate
+functions of `layout/devices.py`, and each passes DRC in the kit's KLayout sign-off deck (`sky130A_mr.drc`)
+and Magic's full rules, LVS against its netlist and its own row on its extracted netlist in
+`signoff/NAME.toml`. The kit's other KLayout deck, `sky130A.lydrc` with its FEOL rules on, is not part of
+the sign-off. Run by hand on the sign block as drawn at 39e4579, it reports no licon.15, but it does report
+licon.1 and licon.7 at the res_xhigh_po heads (it exempts only rpm resistors), capm.6 at the 50 um MIM, and
+one m3.3ab where a met3 lane joins that MIM's plate. We read these as limits of that deck and have not
+checked them further; the other blocks were not run through it. The whole-IP benches simulate
 all six as extracted, with their fingers and resistor segments merged (`make extracted`); the wiring
 between the blocks is still the estimated load on IA and IB. Areas are signoff's figures from each
 block's own configuration in the clean-clone CI run at ae6b01f.
